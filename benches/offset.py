@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# offset.py  comparator offset, trim search and trimmed residual
+# ----------------------------------------------------------------------------
+"""Offsets are trip points, the v(inp) - v(inn) above which outp reads 1.
+
+Each offset is a bisection inside one transient. After every comparison an ideal
+integrator in the bench moves the input against the held decision by half the previous
+step. The estimate is formed here from the decisions alone and checked against the
+integrator's voltage.
+
+The runs of a sample share one circuit text and header, so they draw the same mismatch.
+Each run prints the input pair's threshold shifts, and the bench stops if two disagree.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+CYCLE = 35.714e-9              # 28 MHz
+HALF = CYCLE / 2
+WINDOW_START = 1e-9            # integrator window after the rising clkc
+WINDOW = 5e-9
+WINDOW_EDGE = 0.05e-9
+READ_DELAY = 3.5e-9            # decision read inside the window
+MAX_COMPARISONS = 12
+VREF = 1.2
+COMMON_MODE_TRACK = 0.6
+NOMINAL = (1.8, 27.0)
+EXTREMES = ((1.62, 0.0), (1.62, 105.0), (1.98, 0.0), (1.98, 105.0))
+CENTRE_CODE = 32
+TIME_STEP = "1n"
+RELTOL = 3e-5                 # at the default 1e-3 the time step moved an offset by 0.6 mV
+
+
+# ----------------------------------------------------------------------------
+# Arithmetic
+# ----------------------------------------------------------------------------
+def bisection_steps(span, count):
+    """Input steps applied after each of count decisions, for a search of +-span."""
+    return [span / 2 ** (k + 1) for k in range(count)]
+
+
+def bisection_estimate(start, span, decisions):
+    """Trip point from the decisions; a decision of 1 means the input was above it."""
+    if not decisions:
+        raise ValueError("no decisions")
+    value = start
+    for step, decision in zip(bisection_steps(span, len(decisions)), decisions):
+        if decision not in (0, 1):
+            raise ValueError(f"decision {decision!r} is neither 0 nor 1")
+        value += -step if decision else step
+    return value
+
+
+def saturated(decisions):
+    """True when every decision went the same way, so the trip point may lie outside."""
+    return len(set(decisions)) == 1
+
+
+def trim_search(residual_positive, bits=6):
+    """Binary search from the top bit; returns the last two codes (c, c + 1).
+
+    residual_positive(code) is True when the trip point at that code is still above
+    zero, so the code has to rise. The trip point falls as the code rises.
+    """
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if residual_positive(trial):
+            code = trial
+    return code, min(code + 1, 2 ** bits - 1)
+
+
+def nearer_code(offsets):
+    """Code whose offset is nearest zero, from a dict code -> offset; ties keep the lower."""
+    if not offsets:
+        raise ValueError("no offsets")
+    return min(sorted(offsets), key=lambda code: abs(offsets[code]))
+
+
+def alpha_from_step(top_before, top_after, bottom_step):
+    """Array's share of the top-plate capacitance, from a bottom-plate step."""
+    alpha = (top_before - top_after) / bottom_step
+    if not 0.5 < alpha < 1.0:
+        raise ValueError(f"alpha {alpha} out of range")
+    return alpha
+
+
+NUMBER = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def parse_values(text, names):
+    """Values printed as 'name = number'; every name must appear once, as a number."""
+    found = {}
+    for line in text.splitlines():
+        match = NUMBER.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise ValueError(f"{match.group(1)} printed twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError("missing or garbled: " + ", ".join(missing))
+    return found
+
+
+def simulation_failed(text):
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "timestep too small" in low or "aborted" in low:
+            return line.strip()
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def window_source():
+    points = ["0 0"]
+    for k in range(MAX_COMPARISONS):
+        start = (k + 1) * CYCLE + WINDOW_START
+        amplitude = 2.0 ** -(k + 1)
+        points += [f"{start:.6g} 0", f"{start + WINDOW_EDGE:.6g} {amplitude:.10g}",
+                   f"{start + WINDOW:.6g} {amplitude:.10g}", f"{start + WINDOW + WINDOW_EDGE:.6g} 0"]
+    return "vwindow window  0       pwl(" + " ".join(points) + ")"
+
+
+def circuit(header, netlist, cells):
+    bottoms = " ".join(["bottom"] * 20)
+    trims = "\n".join(f"vtrim{k}  trim{k}   0       0" for k in range(5, -1, -1))
+    return f"""arolla offset bench
+.include {header}
+.include {netlist}
+.include {cells}
+.option reltol={RELTOL}
+
+* supplies and clock
+vsupply vdda    0       1.8
+vlogic  vddl    0       1.8
+vmid    mid     0       0.9
+vclock  clksrc  0       pulse(0 1.8 0 1n 1n {HALF - 1e-9:.6g} {CYCLE:.6g})
+rclock  clksrc  clkin   50
+xclock  clkin   0 0 vddl vddl clkc sky130_fd_sc_hd__buf_4
+{trims}
+
+* array as the source: plates set between comparisons, floating while deciding
+vbottom bottom  0       pwl(0 0 1 0)
+vcm     cm      0       0.6
+vstart  start   0       0
+vspan   span    0       0.032
+bsourcep srcp   0       v = v(cm) + 0.5*(v(start) + v(moved))
+bsourcen srcn   0       v = v(cm) - 0.5*(v(start) + v(moved))
+vtrack  track   0       pulse(0 1 7n 0.1n 0.1n {HALF - 9.1e-9:.6g} {CYCLE:.6g})
+.model  plate_switch sw vt=0.5 vh=0 ron=100 roff=1e12
+splatep srcp    inp     track   0       plate_switch
+splaten srcn    inn     track   0       plate_switch
+xarray  inp inn {bottoms} 0 arolla_cdac_array
+
+* bisection: each window moves the input by span/2^(k+1) against the held decision
+{window_source()}
+cmoved  moved   0       1p
+bmoved  0       moved   i = v(window)*v(span)*(v(outp) > v(mid) ? -2e-4 : 2e-4)
+
+* comparator, trim bank and logic loads
+xdut    inp inn clkc outp outn xp xn vdda 0 arolla_comparator
+xtrim   xp xn trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 arolla_trim_bank
+xloadp  outp 0 0 vddl vddl bufp sky130_fd_sc_hd__buf_2
+xloadn  outn 0 0 vddl vddl bufn sky130_fd_sc_hd__buf_2
+
+.ic v(outp)=0 v(outn)=1.8 v(moved)=0
+"""
+
+
+FINGERPRINT = ("@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[delvto]", "@m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[delvto]")
+
+
+def supply_temp(condition):
+    return f"{condition[0]:.2f} V {condition[1]:5.1f} C"
+
+
+def condition_lines(supply, temperature):
+    lines = [f"option temp={temperature:g}", f"alter vsupply dc={supply:g}", f"alter vlogic dc={supply:g}",
+             f"alter vmid dc={supply / 2:g}",
+             f"alter @vclock[pulse] = [ 0 {supply:g} 0 1n 1n {HALF - 1e-9:.6g} {CYCLE:.6g} ]"]
+    return lines
+
+
+def measurement_lines(tag, code, supply, common_mode, start, span, count):
+    lines = [f"alter vcm dc={common_mode:.6g}", f"alter vstart dc={start:.6g}", f"alter vspan dc={span:.6g}",
+             "alter @vbottom[pwl] = [ 0 0 1 0 ]"]
+    lines += [f"alter vtrim{k} dc={supply if code >> k & 1 else 0:g}" for k in range(6)]
+    stop = count * CYCLE + WINDOW_START + WINDOW + 1e-9
+    lines += [f"tran {TIME_STEP} {stop:.6g}"]
+    names = []
+    for k in range(count):
+        lines.append(f"meas tran {tag}_d{k} find v(outp) at={(k + 1) * CYCLE + READ_DELAY:.6g} > /dev/null")
+        names.append(f"{tag}_d{k}")
+    lines.append(f"meas tran {tag}_moved find v(moved) at={stop - 0.5e-9:.6g} > /dev/null")
+    lines.append(f"meas tran {tag}_half find v(mid) at=1n > /dev/null")
+    names += [f"{tag}_moved", f"{tag}_half"]
+    lines.append("print " + " ".join(names))
+    return lines, names
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+class Bench:
+    def __init__(self):
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        self.cells = f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        self.text = circuit(self.header, self.netlist, self.cells)
+        self.fingerprint = None
+        self.runs = 0
+
+    def run(self, name, control, names):
+        self.runs += 1
+        deck = self.folder / f"offset_{self.runs:02d}_{name}.sp"
+        fingerprint = ["op_vthp", "op_vthn"]
+        control = control + [f"let op_vthp = {FINGERPRINT[0]}", f"let op_vthn = {FINGERPRINT[1]}",
+                             "print op_vthp op_vthn"]
+        deck.write_text(self.text + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        deck.with_suffix(".log").write_text(log)
+        failure = simulation_failed(log)
+        if result.returncode != 0 or failure:
+            raise SystemExit(f"offset: ngspice failed in {deck.name}: {failure or result.returncode}")
+        values = parse_values(log, names + fingerprint)
+        draw = (values["op_vthp"], values["op_vthn"])
+        if self.fingerprint is None:
+            self.fingerprint = draw
+        elif draw != self.fingerprint:
+            raise SystemExit(f"offset: {deck.name} drew another mismatch sample {draw} than {self.fingerprint}")
+        return values
+
+    def offsets(self, name, requests, condition=NOMINAL):
+        """requests: list of (code, common mode, start, span, count); returns [(offset, saturated)]."""
+        control = condition_lines(*condition)
+        names, tags = [], []
+        for index, (code, common_mode, start, span, count) in enumerate(requests):
+            tag = f"m{index}"
+            lines, printed = measurement_lines(tag, code, condition[0], common_mode, start, span, count)
+            control += lines
+            names += printed
+            tags.append(tag)
+        values = self.run(name, control, names)
+        results = []
+        for tag, (code, common_mode, start, span, count) in zip(tags, requests):
+            half = values[f"{tag}_half"]
+            decisions = [int(values[f"{tag}_d{k}"] > half) for k in range(count)]
+            estimate = bisection_estimate(start, span, decisions)
+            moved = values[f"{tag}_moved"]
+            if abs(start + moved - estimate) > 0.02 * span / 2 ** count + 1e-6:
+                raise SystemExit(f"offset: {name} {tag}: integrator at {start + moved} against {estimate}")
+            results.append((estimate, saturated(decisions)))
+            with open(self.folder / "offset_measurements.txt", "a") as record:
+                record.write(f"{name:24} {supply_temp(condition)} code {code:2} cm {common_mode:.4f} V "
+                             f"offset {estimate * 1e3:9.4f} mV decisions {''.join(map(str, decisions))}\n")
+        return results
+
+    def alpha(self):
+        """Top-plate step for a step of every bottom plate from vref to vref/2, comparator in reset."""
+        control = condition_lines(*NOMINAL)
+        control += ["alter vcm dc=0.6", "alter vstart dc=0", "alter vspan dc=0",
+                    "alter @vclock[pulse] = [ 1.8 1.8 0 1n 1n 1n 2n ]",
+                    f"alter @vbottom[pwl] = [ 0 {VREF} 20n {VREF} 21n {VREF / 2} ]",
+                    "tran 100p 40n",
+                    "meas tran top_p_before find v(inp) at=19n > /dev/null",
+                    "meas tran top_n_before find v(inn) at=19n > /dev/null",
+                    "meas tran top_p_after find v(inp) at=39n > /dev/null",
+                    "meas tran top_n_after find v(inn) at=39n > /dev/null",
+                    "print top_p_before top_n_before top_p_after top_n_after"]
+        names = ["top_p_before", "top_n_before", "top_p_after", "top_n_after"]
+        values = self.run("alpha", control, names)
+        alpha_p = alpha_from_step(values["top_p_before"], values["top_p_after"], VREF / 2)
+        alpha_n = alpha_from_step(values["top_n_before"], values["top_n_after"], VREF / 2)
+        return (alpha_p + alpha_n) / 2
+
+
+def measured(bench, name, code, common_mode, start, span, count, condition=NOMINAL):
+    """One offset, widened once if the search ran against its end."""
+    value, hit_end = bench.offsets(name, [(code, common_mode, start, span, count)], condition)[0]
+    if hit_end:
+        value, hit_end = bench.offsets(name + "_wide", [(code, common_mode, value, 4 * span, count + 2)], condition)[0]
+        if hit_end:
+            raise SystemExit(f"offset: {name} lies beyond {value * 1e3:.1f} mV")
+    return value
+
+
+def main():
+    bench = Bench()
+    alpha = bench.alpha()
+    common_mode = COMMON_MODE_TRACK * (1 - alpha)
+
+    # untrimmed, both common modes
+    (untrimmed, wide_low), (offset_060, wide_high) = bench.offsets(
+        "untrimmed", [(CENTRE_CODE, common_mode, 0.0, 0.04, 10), (CENTRE_CODE, COMMON_MODE_TRACK, 0.0, 0.04, 8)])
+    if wide_low:
+        untrimmed = measured(bench, "untrimmed_low", CENTRE_CODE, common_mode, untrimmed, 0.04, 10)
+    if wide_high:
+        offset_060 = measured(bench, "untrimmed_060", CENTRE_CODE, COMMON_MODE_TRACK, offset_060, 0.04, 8)
+
+    # trim search at 27 C and 1.8 V: one comparison at zero input for each trial code
+    def residual_positive(code):
+        if code == CENTRE_CODE:
+            return untrimmed > 0
+        (value, _), = bench.offsets(f"search_{code}", [(code, common_mode, 0.0, 0.04, 1)])
+        return value > 0      # one decision: +span/2 when the comparator said 0
+
+    low, high = trim_search(residual_positive)
+    codes = sorted({low, high})
+    found = bench.offsets("bracket", [(code, common_mode, 0.0, 0.001, 6) for code in codes])
+    bracket = {}
+    for code, (value, hit_end) in zip(codes, found):
+        bracket[code] = measured(bench, f"bracket_{code}", code, common_mode, value, 0.008, 9) if hit_end else value
+    code = nearer_code(bracket)
+
+    # trimmed residual and the trim's reach at the supply and temperature extremes
+    trimmed = [bracket[code]]
+    reach_low, reach_high = [], []
+    for supply, temperature in EXTREMES:
+        condition = (supply, temperature)
+        tag = f"extreme_{supply:g}v_{temperature:g}c"
+        requests = [(code, common_mode, bracket[code], 0.004, 6),
+                    (0, common_mode, untrimmed + 0.0142, 0.008, 4),
+                    (63, common_mode, untrimmed - 0.0142, 0.008, 4)]
+        results = bench.offsets(tag, requests, condition)
+        values = []
+        for (request_code, _, start, span, count), (value, hit_end) in zip(requests, results):
+            if hit_end:
+                value = measured(bench, f"{tag}_{request_code}", request_code, common_mode, value, span, count, condition)
+            values.append(value)
+        trimmed.append(values[0])
+        reach_low.append(values[1])
+        reach_high.append(values[2])
+
+    print(f"alpha = {alpha:.5f}")
+    print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
+    print(f"offset_060_mv = {offset_060 * 1e3:.4f}")
+    print(f"trim_code = {code}")
+    print(f"trimmed_max_mv = {max(abs(value) for value in trimmed) * 1e3:.4f}")
+    print(f"range_low_mv = {min(reach_low) * 1e3:.4f}")
+    print(f"range_high_mv = {max(reach_high) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

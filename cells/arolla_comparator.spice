@@ -1,0 +1,100 @@
+* ----------------------------------------------------------------------------
+* arolla_comparator.spice  StrongARM comparator with NOR SR latch
+* ----------------------------------------------------------------------------
+
+.subckt arolla_comparator inp inn clkc outp outn xp xn vdda vssa
+
+* tail
+xtail   tail     tailg    vdda   vdda   sky130_fd_pr__pfet_01v8     w=1.5  l=0.5  ad=0.435  as=0.435  pd=3.58  ps=3.58   $ about 30 uA a side while integrating, 0.5 LSB in 6.5 ns at ss_cold
+
+* input pair
+* The pair's well sits at vdda, not at the tail. The body effect adds about 0.2 V to
+* |Vt|, which keeps the pair saturated while xp and xn rise at a common mode of 0.04 V.
+xinp    xp       inp      tail   vdda   sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32   $ W.L 30 um2 for 2.8 mV sigma, gm/ID about 10 at 30 uA
+xinn    xn       inn      tail   vdda   sky130_fd_pr__pfet_01v8_lvt w=30   l=1    nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32   $ W.L 30 um2 for 2.8 mV sigma, gm/ID about 10 at 30 uA
+
+* cross-coupled pmos
+xlatp   regen_p  regen_n  xn     vdda   sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16    $ lvt turns on near 0.4 V, before the pair leaves saturation; 1.4 mV input-referred
+xlatn   regen_n  regen_p  xp     vdda   sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16    $ lvt turns on near 0.4 V, before the pair leaves saturation; 1.4 mV input-referred
+
+* cross-coupled nmos
+xlnp    regen_p  regen_n  vssa   vssa   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ offset divided by the whole preamplifier gain
+xlnn    regen_n  regen_p  vssa   vssa   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ offset divided by the whole preamplifier gain
+
+* reset switches
+xrxp    xp       resetg   vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ clears the trim bank too
+xrxn    xn       resetg   vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ clears the trim bank too
+xrrp    regen_p  resetg   vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xrrn    regen_n  resetg   vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* clock delay chain
+xd1p    clkb1    clkc     vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ L 0.3 keeps the clear pulse over 200 ps at ff_hot
+xd1n    clkb1    clkc     vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd2p    clkd2    clkb1    vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd2n    clkd2    clkb1    vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd3p    clkb3    clkd2    vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd3n    clkb3    clkd2    vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* reset gate, clkc and clkd2
+* The tail and the reset switches never conduct together. The tail turns off on clkb1
+* before resetg rises, and on again on clkb3 after resetg has fallen. A shared clock drew
+* about 150 fC a cycle through tail, pair and reset switches.
+xrg1p   resetb   clkc     vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xrg2p   resetb   clkd2    vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xrg1n   resetb   clkc     rgmid  vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xrg2n   rgmid    clkd2    vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xrg3p   resetg   resetb   vdda   vdda   sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1    $ drives four reset gates
+xrg3n   resetg   resetb   vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* tail gate, nand of clkb1, clkb3 and both undecided
+* Turning the tail off once either side has decided stops xp, xn, the trim bank and the tail
+* node short of vdda, which takes the power at tt from 36 to 14 uW.
+xtg1p   tailg    clkb1    vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xtg2p   tailg    clkb3    vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xtg3p   tailg    regen_pb vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xtg4p   tailg    regen_nb vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xtg1n   tailg    clkb1    tg1    vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtg2n   tg1      clkb3    tg2    vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtg3n   tg2      regen_pb tg3    vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xtg4n   tg3      regen_nb vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* clear pulse, nor of clkc and clkb3
+xcp1    cmid     clkc     vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xcp2    clear    clkb3    cmid   vdda   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xcn1    clear    clkc     vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xcn2    clear    clkb3    vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* regeneration buffers
+* The winning regeneration node stops near 1 V once the tail is off, so a static inverter
+* would conduct through the rest of the evaluation. These nodes are precharged by resetb
+* and only discharged, with a weak keeper.
+xbp1p   regen_pb resetb   vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbp1k   regen_pb set      vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ keeper, weaker than the pull-down at 0.5 V
+xbp1n   regen_pb regen_p  vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbp2p   set      regen_pb vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbp2n   set      regen_pb vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbn1p   regen_nb resetb   vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbn1k   regen_nb reset    vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ keeper, weaker than the pull-down at 0.5 V
+xbn1n   regen_nb regen_n  vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbn2p   reset    regen_nb vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbn2n   reset    regen_nb vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* nor latch, outp: reset, clear, outn
+* clear forces outp low at the start of every evaluation, so a comparison that has not
+* decided by the next rising clkc reads 0, never the previous decision.
+xop1    op1      outn     vdda   vdda   sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1    $ three in series
+xop2    op2      clear    op1    vdda   sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xop3    outp     reset    op2    vdda   sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xon1    outp     outn     vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xon2    outp     clear    vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xon3    outp     reset    vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* nor latch, outn: set, tied low, outp
+xnp1    np1      outp     vdda   vdda   sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1    $ same stack as outp, so both sides load alike
+xnp2    np2      vssa     np1    vdda   sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xnp3    outn     set      np2    vdda   sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xnn1    outn     outp     vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xnn2    outn     vssa     vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xnn3    outn     set      vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+.ends arolla_comparator
