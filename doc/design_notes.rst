@@ -107,3 +107,16 @@ Trim capacitors made from MOS gates of widths that span several model bins gave 
 
 At the default reltol a change of time step moved a measured offset by up to 0.6 mV. The offset bench now
 runs at reltol 3e-5 with a 1 ns step, which converged within 20 uV.
+
+5 Top-plate parasitic
+=====================
+
+5.1 Array share under 0.93 at ff_hot (open, attempt 1)
+------------------------------------------------------
+
+The offset bench works out alpha, the array's share of the top-plate capacitance, from the array and the
+comparator on each top plate. It gave 0.943 at tt, 0.955 at ss_cold and 0.926 at ff_hot (run .ci/run,
+schematic), against 0.93 for a parasitic under 7%. The input pair (pfet_01v8_lvt, W 30, L 1, sized for an
+untrimmed sigma under 3.5 mV) adds 42 fF at tt and 58 fF at ff_hot to each top plate, on top of the 40 fF wire
+estimate and 1.35 pF of array. A unit of 1.1 by 1.1 um (3.1 fF) or a smaller pair are the candidates for the
+next attempt. The row array_share stays in signoff/pending until then.

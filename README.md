@@ -31,9 +31,46 @@ The leaf cells are hand-written SPICE in cells/, one block a file. cells/arolla_
 sky130_fd_sc_hd buffers at the logic boundary and to the SAR logic, which ngspice runs through d_cosim from a
 Verilator build of rtl/. The capacitor array netlist is typed out by design/gen_cdac_array.py.
 
+The macro's pins are listed in the table below. Analog power is vdda times its current plus vref times the
+reference source's current.
+
+| Pin | Direction | Use |
+|---|---|---|
+| vinp, vinn | input | differential input, 0 to 1.2 V each around 0.6 V; full scale +-1.2 alpha V differential, 1 LSB = 2.34 mV |
+| vref | input | 1.2 V reference through 50 ohm, decoupled inside the macro |
+| clk | input | 28 MHz, 14 cycles a conversion: 3 tracking, 11 comparisons |
+| rst_n | input | synchronous reset, low for at least two cycles |
+| trim[5:0] | input | static comparator offset trim, offset binary, 32 at the centre; a higher code raises dout |
+| dout[9:0] | output | code 0 to 1023, ideally ceil(x / alpha) + 512 for an input of x nominal LSB |
+| valid | output | high for one cycle at the end of every conversion, low for the first conversion after reset |
+| vdda, vssa | supply | 1.62 to 1.98 V; switches, comparator, trim bank |
+| vddd, vssd | supply | as vdda; logic and the kit buffers at its boundary |
+
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives the first cut's figures. Every figure comes from the schematic (the leaf cells'
+SPICE netlists with estimated wire loads; nothing is drawn or extracted yet), from one run of .ci/run, that is
+`signoff run signoff/arolla.toml`, whose verdict was not yet a pass. The worst corner is named.
+
+| Figure | Limit | Result | Corner | Bench |
+|---|---|---|---|---|
+| 16 DC levels, trim at 32, endpoint error | 2 LSB | 0.53 LSB | tt | convert |
+| 16 DC levels after the trim search | 2 LSB | 0.67 LSB (0.47 to 0.67) | ff_hot | dc_levels |
+| analog and reference power at 2 MS/s | 60 uW | 13.5 uW (reference 2.6 uW) | tt | convert |
+| logic boundary buffers (vddd), reported | none | 3.7 uW | tt | convert |
+| trimmed comparator offset, 30 samples, 1.62 to 1.98 V, 0 to 105 C | 3.5 mV | 2.23 mV | ss_cold | offset |
+| untrimmed offset sigma, 30 samples | none | 2.17 mV | tt | offset |
+| sampled error of a full-scale step | 0.5 LSB | 0.096 LSB | ss_cold | tracking |
+| held-plate droop over 11 cycles | 0.25 LSB | 0.018 LSB | ff_hot | tracking |
+| comparator decision, 0.5 LSB at 0.6 V / 0.04 V | 8 ns | 6.5 ns / 5.7 ns | ss_cold / ss_hot | comparator |
+| comparator hold after the register edge | 10 ns | 18.1 ns | ff_hot | comparator |
+| bottom-plate settling to 0.25 LSB | 8 ns | 4.2 ns | ss_hot | dac |
+| array share of the top-plate capacitance | at least 0.93 | 0.926 (missed) | ff_hot | offset |
+| model SNDR, model agreement, logic bench and flow | | not built yet | | |
+
+The convert bench printed the codes 23, 88, 154, 219, 284, 349, 415, 480, 545, 610, 676, 741, 806, 872, 937
+and 1002 for the 16 levels at tt, which puts alpha near 0.943. The open rows and parts are listed in
+signoff/pending.
 
 ## 3 Commands
 
