@@ -29,6 +29,13 @@ instead of 3), and the second run's parameter measures failed. The deck now runs
 control block, ends it with quit, and the power figures are computed from the written waveforms by
 arolla.convert_report.
 
+1.3 Kit buffers missing from the dc_levels netlist
+--------------------------------------------------
+
+The first dc_levels run stopped with "unknown subckt" on the clock buffer. A command bench gets in
+SIGNOFF_NETLIST only the cells that its entry lists, so the sky130_fd_sc_hd buffers of the top level were
+absent. The bench's cell list in signoff/arolla.toml now names the three kit buffers that the top level uses.
+
 2 Bottom-plate drivers
 ======================
 
