@@ -22,9 +22,9 @@ xarray  top_p top_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 
 + arolla_cdac_array
 xdecap  vref 0 arolla_ref_decap
 
-* comparator input pair as load, about 17 fF a side
-xload_p vdd top_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_n vdd top_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* comparator and trim bank as the top plates' load, held in reset as while the plates settle
+xcomparator top_p top_n vdd outp outn xp xn vdd 0 arolla_comparator
+xtrim       xp xn vdd 0 0 0 0 0 vdd 0 arolla_trim_bank
 
 * sampling at 0.6 V through 1 kohm
 * The switches open at tsample and close again at the reset edge, so the run

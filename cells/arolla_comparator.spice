@@ -97,4 +97,30 @@ xnn1    outn     outp     vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.1
 xnn2    outn     vssa     vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xnn3    outn     set      vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
+* estimated wire loads
+* 0.1 fF per um of met1 or met2 route at minimum width, coupling included, on a
+* floorplan of about 30 by 25 um with the trim bank beside xp and xn. Nets within one
+* series stack share diffusion and get none. Both sides carry equal loads.
+cwire_inp     inp      vssa   2f       $ 20 um from the array's top-plate taps
+cwire_inn     inn      vssa   2f
+cwire_tail    tail     vssa   1.5f     $ 15 um across the pair's sources
+cwire_xp      xp       vssa   2.5f     $ 25 um, pair drain to latch and reset switch
+cwire_xn      xn       vssa   2.5f
+cwire_regp    regen_p  vssa   1.5f     $ 15 um
+cwire_regn    regen_n  vssa   1.5f
+cwire_regpb   regen_pb vssa   1f       $ 10 um
+cwire_regnb   regen_nb vssa   1f
+cwire_set     set      vssa   1f       $ 10 um
+cwire_reset   reset    vssa   1f
+cwire_outp    outp     vssa   3f       $ 30 um to the kit buffer at the logic boundary
+cwire_outn    outn     vssa   3f
+cwire_clkc    clkc     vssa   2f       $ 20 um from the clock buffer
+cwire_clkb1   clkb1    vssa   0.5f     $ 5 um, delay chain
+cwire_clkd2   clkd2    vssa   0.5f
+cwire_clkb3   clkb3    vssa   1f       $ 10 um, to the clear and tail gates
+cwire_resetb  resetb   vssa   0.5f
+cwire_resetg  resetg   vssa   2f       $ 20 um to four reset switches
+cwire_tailg   tailg    vssa   0.5f
+cwire_clear   clear    vssa   1f
+
 .ends arolla_comparator

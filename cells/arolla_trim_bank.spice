@@ -99,4 +99,28 @@ xbp0p   mb0      trim0    xp     vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.1
 xbn0n   mb0      trim0    xn     vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn0p   mb0      trimb0   xn     vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* estimated wire loads
+* 0.1 fF per um of met1 or met2 route, coupling included. The xp and xn buses run
+* 20 um along the twelve switch pairs; each plate and inverted gate is a 5 to 8 um stub.
+cwire_xp      xp       vssa   2f
+cwire_xn      xn       vssa   2f
+cwire_ma5     ma5      vssa   0.5f
+cwire_mb5     mb5      vssa   0.5f
+cwire_trimb5  trimb5   vssa   0.8f
+cwire_ma4     ma4      vssa   0.5f
+cwire_mb4     mb4      vssa   0.5f
+cwire_trimb4  trimb4   vssa   0.8f
+cwire_ma3     ma3      vssa   0.5f
+cwire_mb3     mb3      vssa   0.5f
+cwire_trimb3  trimb3   vssa   0.8f
+cwire_ma2     ma2      vssa   0.5f
+cwire_mb2     mb2      vssa   0.5f
+cwire_trimb2  trimb2   vssa   0.8f
+cwire_ma1     ma1      vssa   0.5f
+cwire_mb1     mb1      vssa   0.5f
+cwire_trimb1  trimb1   vssa   0.8f
+cwire_ma0     ma0      vssa   0.5f
+cwire_mb0     mb0      vssa   0.5f
+cwire_trimb0  trimb0   vssa   0.8f
+
 .ends arolla_trim_bank
