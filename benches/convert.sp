@@ -9,17 +9,19 @@
 .param tclk   = 35.714n
 .param tstart = {2.5*tclk}
 .param tconv  = {14*tclk}
-.param nconv  = 17
+.param nzero  = 0
+.param nconv  = {17 + nzero}
 .param trim   = 32
-.param zero   = 0
 .param tend   = {tstart + nconv*tconv + 1.1*tclk}
 .param vcm    = 0.6
 
-* DC levels, -0.9 FS + k 1.8 FS / 15, FS = 1.2 V differential; zero = 1 holds 0 V
-.func vdiff(k) {(1 - zero)*(-1.08 + 0.144*k)}
+* DC levels, -0.9 FS + k 1.8 FS / 15, FS = 1.2 V differential
+* The input is zero for the first conversion, which is discarded, and for the nzero
+* conversions after it, which a trim search can use.
+.func vdiff(k) {-1.08 + 0.144*k}
 .func trimbit(k) {vdd*(floor(trim/pow(2, k)) - 2*floor(trim/pow(2, k + 1)))}
 * level k is applied during the hold of the conversion before its own
-.func tlevel(k) {tstart + (k + 1)*tconv - 5*tclk}
+.func tlevel(k) {tstart + (k + 1 + nzero)*tconv - 5*tclk}
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -42,38 +44,38 @@ vtrim1 trim1 0 {trimbit(1)}
 vtrim0 trim0 0 {trimbit(0)}
 
 * input from the telemetry front end, 1 kohm a side
-vinp inp_src 0 pwl(0 {vcm + vdiff(0)/2}
-+ {tlevel(1)} {vcm + vdiff(0)/2}   {tlevel(1) + 1n} {vcm + vdiff(1)/2}
-+ {tlevel(2)} {vcm + vdiff(1)/2}   {tlevel(2) + 1n} {vcm + vdiff(2)/2}
-+ {tlevel(3)} {vcm + vdiff(2)/2}   {tlevel(3) + 1n} {vcm + vdiff(3)/2}
-+ {tlevel(4)} {vcm + vdiff(3)/2}   {tlevel(4) + 1n} {vcm + vdiff(4)/2}
-+ {tlevel(5)} {vcm + vdiff(4)/2}   {tlevel(5) + 1n} {vcm + vdiff(5)/2}
-+ {tlevel(6)} {vcm + vdiff(5)/2}   {tlevel(6) + 1n} {vcm + vdiff(6)/2}
-+ {tlevel(7)} {vcm + vdiff(6)/2}   {tlevel(7) + 1n} {vcm + vdiff(7)/2}
-+ {tlevel(8)} {vcm + vdiff(7)/2}   {tlevel(8) + 1n} {vcm + vdiff(8)/2}
-+ {tlevel(9)} {vcm + vdiff(8)/2}   {tlevel(9) + 1n} {vcm + vdiff(9)/2}
-+ {tlevel(10)} {vcm + vdiff(9)/2}  {tlevel(10) + 1n} {vcm + vdiff(10)/2}
-+ {tlevel(11)} {vcm + vdiff(10)/2} {tlevel(11) + 1n} {vcm + vdiff(11)/2}
-+ {tlevel(12)} {vcm + vdiff(11)/2} {tlevel(12) + 1n} {vcm + vdiff(12)/2}
-+ {tlevel(13)} {vcm + vdiff(12)/2} {tlevel(13) + 1n} {vcm + vdiff(13)/2}
-+ {tlevel(14)} {vcm + vdiff(13)/2} {tlevel(14) + 1n} {vcm + vdiff(14)/2}
-+ {tlevel(15)} {vcm + vdiff(14)/2} {tlevel(15) + 1n} {vcm + vdiff(15)/2})
-vinn inn_src 0 pwl(0 {vcm - vdiff(0)/2}
-+ {tlevel(1)} {vcm - vdiff(0)/2}   {tlevel(1) + 1n} {vcm - vdiff(1)/2}
-+ {tlevel(2)} {vcm - vdiff(1)/2}   {tlevel(2) + 1n} {vcm - vdiff(2)/2}
-+ {tlevel(3)} {vcm - vdiff(2)/2}   {tlevel(3) + 1n} {vcm - vdiff(3)/2}
-+ {tlevel(4)} {vcm - vdiff(3)/2}   {tlevel(4) + 1n} {vcm - vdiff(4)/2}
-+ {tlevel(5)} {vcm - vdiff(4)/2}   {tlevel(5) + 1n} {vcm - vdiff(5)/2}
-+ {tlevel(6)} {vcm - vdiff(5)/2}   {tlevel(6) + 1n} {vcm - vdiff(6)/2}
-+ {tlevel(7)} {vcm - vdiff(6)/2}   {tlevel(7) + 1n} {vcm - vdiff(7)/2}
-+ {tlevel(8)} {vcm - vdiff(7)/2}   {tlevel(8) + 1n} {vcm - vdiff(8)/2}
-+ {tlevel(9)} {vcm - vdiff(8)/2}   {tlevel(9) + 1n} {vcm - vdiff(9)/2}
-+ {tlevel(10)} {vcm - vdiff(9)/2}  {tlevel(10) + 1n} {vcm - vdiff(10)/2}
-+ {tlevel(11)} {vcm - vdiff(10)/2} {tlevel(11) + 1n} {vcm - vdiff(11)/2}
-+ {tlevel(12)} {vcm - vdiff(11)/2} {tlevel(12) + 1n} {vcm - vdiff(12)/2}
-+ {tlevel(13)} {vcm - vdiff(12)/2} {tlevel(13) + 1n} {vcm - vdiff(13)/2}
-+ {tlevel(14)} {vcm - vdiff(13)/2} {tlevel(14) + 1n} {vcm - vdiff(14)/2}
-+ {tlevel(15)} {vcm - vdiff(14)/2} {tlevel(15) + 1n} {vcm - vdiff(15)/2})
+vinp inp_src 0 pwl(0 {vcm} {tlevel(0)} {vcm} {tlevel(0) + 1n} {vcm + vdiff(0)/2}
++ {tlevel(1)}  {vcm + vdiff(0)/2}   {tlevel(1) + 1n}  {vcm + vdiff(1)/2}
++ {tlevel(2)}  {vcm + vdiff(1)/2}   {tlevel(2) + 1n}  {vcm + vdiff(2)/2}
++ {tlevel(3)}  {vcm + vdiff(2)/2}   {tlevel(3) + 1n}  {vcm + vdiff(3)/2}
++ {tlevel(4)}  {vcm + vdiff(3)/2}   {tlevel(4) + 1n}  {vcm + vdiff(4)/2}
++ {tlevel(5)}  {vcm + vdiff(4)/2}   {tlevel(5) + 1n}  {vcm + vdiff(5)/2}
++ {tlevel(6)}  {vcm + vdiff(5)/2}   {tlevel(6) + 1n}  {vcm + vdiff(6)/2}
++ {tlevel(7)}  {vcm + vdiff(6)/2}   {tlevel(7) + 1n}  {vcm + vdiff(7)/2}
++ {tlevel(8)}  {vcm + vdiff(7)/2}   {tlevel(8) + 1n}  {vcm + vdiff(8)/2}
++ {tlevel(9)}  {vcm + vdiff(8)/2}   {tlevel(9) + 1n}  {vcm + vdiff(9)/2}
++ {tlevel(10)} {vcm + vdiff(9)/2}   {tlevel(10) + 1n} {vcm + vdiff(10)/2}
++ {tlevel(11)} {vcm + vdiff(10)/2}  {tlevel(11) + 1n} {vcm + vdiff(11)/2}
++ {tlevel(12)} {vcm + vdiff(11)/2}  {tlevel(12) + 1n} {vcm + vdiff(12)/2}
++ {tlevel(13)} {vcm + vdiff(12)/2}  {tlevel(13) + 1n} {vcm + vdiff(13)/2}
++ {tlevel(14)} {vcm + vdiff(13)/2}  {tlevel(14) + 1n} {vcm + vdiff(14)/2}
++ {tlevel(15)} {vcm + vdiff(14)/2}  {tlevel(15) + 1n} {vcm + vdiff(15)/2})
+vinn inn_src 0 pwl(0 {vcm} {tlevel(0)} {vcm} {tlevel(0) + 1n} {vcm - vdiff(0)/2}
++ {tlevel(1)}  {vcm - vdiff(0)/2}   {tlevel(1) + 1n}  {vcm - vdiff(1)/2}
++ {tlevel(2)}  {vcm - vdiff(1)/2}   {tlevel(2) + 1n}  {vcm - vdiff(2)/2}
++ {tlevel(3)}  {vcm - vdiff(2)/2}   {tlevel(3) + 1n}  {vcm - vdiff(3)/2}
++ {tlevel(4)}  {vcm - vdiff(3)/2}   {tlevel(4) + 1n}  {vcm - vdiff(4)/2}
++ {tlevel(5)}  {vcm - vdiff(4)/2}   {tlevel(5) + 1n}  {vcm - vdiff(5)/2}
++ {tlevel(6)}  {vcm - vdiff(5)/2}   {tlevel(6) + 1n}  {vcm - vdiff(6)/2}
++ {tlevel(7)}  {vcm - vdiff(6)/2}   {tlevel(7) + 1n}  {vcm - vdiff(7)/2}
++ {tlevel(8)}  {vcm - vdiff(7)/2}   {tlevel(8) + 1n}  {vcm - vdiff(8)/2}
++ {tlevel(9)}  {vcm - vdiff(8)/2}   {tlevel(9) + 1n}  {vcm - vdiff(9)/2}
++ {tlevel(10)} {vcm - vdiff(9)/2}   {tlevel(10) + 1n} {vcm - vdiff(10)/2}
++ {tlevel(11)} {vcm - vdiff(10)/2}  {tlevel(11) + 1n} {vcm - vdiff(11)/2}
++ {tlevel(12)} {vcm - vdiff(11)/2}  {tlevel(12) + 1n} {vcm - vdiff(12)/2}
++ {tlevel(13)} {vcm - vdiff(12)/2}  {tlevel(13) + 1n} {vcm - vdiff(13)/2}
++ {tlevel(14)} {vcm - vdiff(13)/2}  {tlevel(14) + 1n} {vcm - vdiff(14)/2}
++ {tlevel(15)} {vcm - vdiff(14)/2}  {tlevel(15) + 1n} {vcm - vdiff(15)/2})
 rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
@@ -96,11 +98,21 @@ cl0 dout0 0 10f
 clv valid 0 10f
 
 * power and codes are read from the waveforms by arolla.convert_report
-.csparam tend = {tend}
+.param tmax = 0.5n
+.csparam tend   = {tend}
+.csparam tmax   = {tmax}
+.csparam tclk   = {tclk}
+.csparam tstart = {tstart}
+.csparam tconv  = {tconv}
+
+* integration
+* Trapezoidal integration rang on the supply currents at every step. Gear with a 0.5 ns
+* maximum step gives the same codes, power and settling as half that step.
+.options method=gear klu
 
 .control
 set wr_singlescale
-tran 0.1n $&tend
+tran 0.1n $&tend 0 $&tmax
 wrdata convert.dat v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.top_p) v(xadc.top_n) v(xadc.clkc_a)
 + i(vvdda) i(vvref) i(vvddd)

@@ -2,11 +2,16 @@
 # ----------------------------------------------------------------------------
 # dc_levels.py  trim search on the whole macro, then the 16 levels
 # ----------------------------------------------------------------------------
-"""Command bench. Runs benches/convert.sp on this corner's header and netlist."""
+"""Command bench. Runs benches/convert.sp on this corner's header and netlist, in one transient.
+
+The first conversion after reset is discarded. The trim search then takes one zero-input
+conversion a trial, its trim pins set while the conversion before it ends, and the 16 levels
+follow at the code that it found. The transient pauses after each trial so that the search can
+choose the next code.
+"""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,18 +19,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from arolla.convert_report import measure                       # noqa: E402
-from arolla.transfer import MeasurementError                     # noqa: E402
+from arolla.session import Session, SimulationError              # noqa: E402
+from arolla.transfer import MeasurementError, dc_levels_v, max_error_lsb   # noqa: E402
 from model import trim                                           # noqa: E402
 
-FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector")
+# six trial codes and the neighbour, one conversion each
+SEARCH_CONVERSIONS = trim.BITS + 1
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
-def deck(name, header, netlist, folder, params):
-    """convert.sp on the given models and cells, with some of its parameters changed."""
+def deck(header, netlist, folder, params):
+    """convert.sp on the given models and cells without its control block, and that block's lines."""
     text = (ROOT / "benches/convert.sp").read_text()
     top = folder / "arolla_adc.spice"
     top.write_text((ROOT / "cells/arolla_adc.spice").read_text().replace("$ROOT", str(ROOT)))
@@ -37,43 +40,100 @@ def deck(name, header, netlist, folder, params):
         text, count = re.subn(rf"(?m)^\.param {key}\s*=.*$", f".param {key} = {value}", text)
         if count != 1:
             raise SimulationError(f"benches/convert.sp has {count} lines '.param {key} = ...'")
-    text = text.replace("wrdata convert.dat", f"wrdata {name}.dat")
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    return path
+    control = re.search(r"(?ms)^\.control\n(.*?)^\.endc\n", text)
+    if not control:
+        raise SimulationError("benches/convert.sp has no control block")
+    lines = [line for line in control.group(1).replace("\n+", " ").splitlines()
+             if line.strip() and not line.startswith("*") and line.strip() != "quit"]
+    path = folder / "levels.sp"
+    path.write_text(text[:control.start()] + text[control.end():])
+    return path, lines
 
 
-def simulate(name, header, netlist, folder, params):
-    path = deck(name, header, netlist, folder, params)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or FAILED.search(done.stdout + done.stderr):
-        raise SimulationError(f"ngspice failed on {path}; see {name}.log")
-    return measure(folder / f"{name}.dat", float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
+def trim_lines(code, vdd):
+    return [f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0:g}" for bit in range(trim.BITS)]
+
+
+class Run:
+    """The levels deck in one ngspice session, paused at the end of each conversion."""
+
+    def __init__(self, session, control, vdd):
+        self.session = session
+        self.vdd = vdd
+        run = [line for line in control if line.split()[0] == "tran"]
+        if len(run) != 1:
+            raise SimulationError("the control block must hold one tran line")
+        self.tran = run[0]
+        self.before = control[:control.index(self.tran)]
+        self.after = control[control.index(self.tran) + 1:]
+        self.session.command(*self.before)
+        timing = self.session.values("print tclk tstart tconv", names=("tclk", "tstart", "tconv"))
+        self.tclk, self.tstart, self.tconv = timing["tclk"], timing["tstart"], timing["tconv"]
+        self.started = False
+        self.conversion = -1
+
+    def advance(self, valid=True):
+        """Runs to half a cycle past the end of the next conversion, where its code is on dout."""
+        self.conversion += 1
+        stop = self.tstart + (self.conversion + 1) * self.tconv + 0.5 * self.tclk
+        self.session.command("delete all", f"stop when time > {stop:.6g}",
+                             "resume" if self.started else self.tran)
+        self.started = True
+        names = ["dout_valid"] + [f"dout_bit{bit}" for bit in range(9, -1, -1)]
+        reads = ["let last = length(time) - 1", "let dout_valid = v(valid)[last]"]
+        reads += [f"let dout_bit{bit} = v(dout{bit})[last]" for bit in range(9, -1, -1)]
+        values = self.session.values(*reads, "print " + " ".join(names), names=names)
+        if (values["dout_valid"] > 0.5 * self.vdd) != valid:
+            raise MeasurementError(f"valid is {'low' if valid else 'high'} after conversion {self.conversion}")
+        return int("".join(str(int(values[f"dout_bit{bit}"] > 0.5 * self.vdd)) for bit in range(9, -1, -1)), 2)
+
+    def finish(self):
+        self.session.command("delete all", "resume", *self.after)
 
 
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
+    path, control = deck(header, netlist, folder, {"nzero": SEARCH_CONVERSIONS, "trim": trim.CENTRE})
+    searched = {}
 
-    # trim search, one zero-input conversion after the discarded first
-    def zero_input(code):
-        found = simulate(f"trim{code:02d}", header, netlist, folder, {"trim": code, "zero": 1, "nconv": 2})
-        if len(found["codes"]) != 1:
-            raise SimulationError(f"trim {code}: {len(found['codes'])} codes from one valid conversion")
-        print(f"zero_input_code_trim{code:02d} = {found['codes'][0]}")
-        return trim.histogram(found["codes"])
+    with Session(path, folder / "levels.log") as session:
+        run = Run(session, ["set noaskquit"] + control, vdd)
 
-    code, _ = trim.search(zero_input, samples=1)
-    print(f"trim_code = {code}")
+        # discarded first conversion; its valid stays low
+        run.advance(valid=False)
 
-    levels = simulate("levels", header, netlist, folder, {"trim": code})
-    print(f"conversions = {len(levels['codes'])}")
-    for index, value in enumerate(levels["codes"]):
+        # trim search, one zero-input conversion a trial
+        def zero_input(code):
+            if run.conversion >= SEARCH_CONVERSIONS:
+                raise SimulationError(f"the search wants more than {SEARCH_CONVERSIONS} conversions")
+            session.command(*trim_lines(code, vdd))
+            value = run.advance()
+            searched[run.conversion] = value
+            print(f"zero_input_code_trim{code:02d} = {value}")
+            return trim.histogram([value])
+
+        code, _ = trim.search(zero_input, samples=1)
+        print(f"trim_code = {code}")
+
+        # the 16 levels at the trim found
+        session.command(*trim_lines(code, vdd))
+        run.finish()
+
+    found = measure(folder / "convert.dat", vdd, vref)
+    codes = found["codes"]
+    for conversion, value in searched.items():
+        if codes[conversion - 1] != value:
+            raise MeasurementError(f"conversion {conversion} read {value} while paused and {codes[conversion - 1]} after")
+    levels = codes[SEARCH_CONVERSIONS:]
+    print(f"conversions = {len(levels)}")
+    for index, value in enumerate(levels):
         print(f"code_{index:02d} = {value}")
-    if "max_error_lsb" in levels:
-        print(f"max_error_lsb = {levels['max_error_lsb']:.4g}")
-    print(f"dac_settling_lsb = {levels['dac_settling_lsb']:.4g}")
+    if len(levels) != 16:
+        raise MeasurementError(f"{len(levels)} level codes, 16 expected")
+    print(f"max_error_lsb = {max_error_lsb(dc_levels_v(), levels):.4g}")
+    print(f"dac_settling_lsb = {found['dac_settling_lsb']:.4g}")
     return 0
 
 

@@ -9,14 +9,19 @@ integrator in the bench moves the input against the held decision by half the pr
 step. The estimate is formed here from the decisions alone and checked against the
 integrator's voltage.
 
-The runs of a sample share one circuit text and header, so they draw the same mismatch.
-Each run prints the input pair's threshold shifts, and the bench stops if two disagree.
+The runs of a sample share one ngspice session, so they draw the same mismatch and the
+circuit is loaded once. Each run prints the input pair's threshold shifts, and the bench
+stops if two disagree.
 """
 
 import os
-import re
-import subprocess
+import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from arolla.session import Session, SimulationError, parse_values   # noqa: E402,F401
 
 CYCLE = 35.714e-9              # 28 MHz
 HALF = CYCLE / 2
@@ -86,32 +91,6 @@ def alpha_from_step(top_before, top_after, bottom_step):
     if not 0.5 < alpha < 1.0:
         raise ValueError(f"alpha {alpha} out of range")
     return alpha
-
-
-NUMBER = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-
-
-def parse_values(text, names):
-    """Values printed as 'name = number'; every name must appear once, as a number."""
-    found = {}
-    for line in text.splitlines():
-        match = NUMBER.match(line.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise ValueError(f"{match.group(1)} printed twice")
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError("missing or garbled: " + ", ".join(missing))
-    return found
-
-
-def simulation_failed(text):
-    for line in text.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "timestep too small" in low or "aborted" in low:
-            return line.strip()
-    return None
 
 
 # ----------------------------------------------------------------------------
@@ -214,29 +193,32 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         self.cells = f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-        self.text = circuit(self.header, self.netlist, self.cells)
+        deck = self.folder / "offset.sp"
+        deck.write_text(circuit(self.header, self.netlist, self.cells) + ".end\n")
+        self.session = Session(deck, self.folder / "offset.log")
+        self.session.command("set noaskquit")
         self.fingerprint = None
         self.runs = 0
 
     def run(self, name, control, names):
+        """One run's commands; its plots are destroyed after, so no value outlives its run."""
         self.runs += 1
-        deck = self.folder / f"offset_{self.runs:02d}_{name}.sp"
         fingerprint = ["op_vthp", "op_vthn"]
         control = control + [f"let op_vthp = {FINGERPRINT[0]}", f"let op_vthn = {FINGERPRINT[1]}",
                              "print op_vthp op_vthn"]
-        deck.write_text(self.text + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        deck.with_suffix(".log").write_text(log)
-        failure = simulation_failed(log)
-        if result.returncode != 0 or failure:
-            raise SystemExit(f"offset: ngspice failed in {deck.name}: {failure or result.returncode}")
+        with open(self.folder / "offset_commands.txt", "a") as record:
+            record.write(f"* run {self.runs:02d} {name}\n" + "\n".join(control) + "\n")
+        try:
+            log = self.session.command(*control)
+            self.session.command("destroy all")
+        except SimulationError as error:
+            raise SystemExit(f"offset: run {self.runs:02d} {name}: {error}") from None
         values = parse_values(log, names + fingerprint)
         draw = (values["op_vthp"], values["op_vthn"])
         if self.fingerprint is None:
             self.fingerprint = draw
         elif draw != self.fingerprint:
-            raise SystemExit(f"offset: {deck.name} drew another mismatch sample {draw} than {self.fingerprint}")
+            raise SystemExit(f"offset: run {self.runs:02d} {name} drew another mismatch sample {draw} than {self.fingerprint}")
         return values
 
     def offsets(self, name, requests, condition=NOMINAL):
@@ -295,6 +277,13 @@ def measured(bench, name, code, common_mode, start, span, count, condition=NOMIN
 
 def main():
     bench = Bench()
+    try:
+        report(bench)
+    finally:
+        bench.session.close()
+
+
+def report(bench):
     alpha = bench.alpha()
     common_mode = COMMON_MODE_TRACK * (1 - alpha)
 

@@ -113,12 +113,6 @@ def test_parse_values_refuses_garbled_output():
     assert raises(ValueError, offset.parse_values, "m0_d0 = 1\nm0_d0 = 0\n", ["m0_d0"])
 
 
-def test_simulation_failures_are_seen():
-    assert offset.simulation_failed("Error: no such vector m0_d0") is not None
-    assert offset.simulation_failed("doAnalyses: TRAN:  Timestep too small; time = 1e-7") is not None
-    assert offset.simulation_failed("Warning: Dynamic gmin stepping failed\nNote: done") is None
-
-
 def test_bench_windows_match_the_bisection_steps():
     points = offset.window_source().split("pwl(")[1].rstrip(")").split()
     amplitudes = sorted({float(value) for value in points[1::2]} - {0.0}, reverse=True)
