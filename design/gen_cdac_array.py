@@ -8,13 +8,8 @@ import sys
 from pathlib import Path
 
 WEIGHTS = (210, 147, 76, 40, 20, 8, 6, 3, 1, 1)   # J(1)..J(10), bus index 9..0
-UNIT_W_UM = 1.0
-UNIT_L_UM = 1.0
-
-# estimated wire loads until the array is drawn
-TOP_WIRE_FF = 40.0           # top-plate grid on met4, about 1 mm at 0.04 fF/um
-BOTTOM_WIRE_FF_PER_UNIT = 0.1
-BOTTOM_WIRE_FF_BASE = 5.0    # driver to array feed
+UNIT_W_UM = 1.2
+UNIT_L_UM = 1.2
 
 
 def netlist():
@@ -35,12 +30,6 @@ def netlist():
             for unit in range(units):
                 lines.append(f"xc{side}{bit}_{unit} {top} {bottom}{bit} sky130_fd_pr__cap_mim_m3_1 "
                              f"w={UNIT_W_UM:g} l={UNIT_L_UM:g}")
-    lines += ["", "* estimated wire loads"]
-    for side, top, bottom in (("p", "top_p", "bp"), ("n", "top_n", "bn")):
-        lines.append(f"cw{side}top {top} vssa {TOP_WIRE_FF:g}f")
-        for bit, units in zip(bits, WEIGHTS):
-            load = BOTTOM_WIRE_FF_BASE + BOTTOM_WIRE_FF_PER_UNIT * units
-            lines.append(f"cw{side}{bit} {bottom}{bit} vssa {load:.3g}f")
     lines += ["", ".ends arolla_cdac_array", ""]
     return "\n".join(lines)
 
