@@ -7,7 +7,7 @@ BUILD   := build
 LOGIC   := $(BUILD)/arolla_sar_top.so
 RTL     := rtl/arolla_sar_top.v rtl/arolla_sar.sv
 
-.PHONY: all logic array tables sim test pytest signoff clean
+.PHONY: all logic array tables sim test pytest signoff clean layout layout_plot crossings
 
 all: logic
 
@@ -34,13 +34,13 @@ tables:
 	$(PYTHON) design/switch_tables.py
 
 # 16 DC levels at typical
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim signoff/arolla.toml convert --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -48,6 +48,31 @@ signoff: logic
 	done
 
 test: pytest signoff
+
+# crossings of the specification's ranges, outside CI
+# Each bench at each crossing, four runs at a time, each in its own folder. The table
+# is printed either way, and fails the target when a run crashed.
+CROSSINGS        := signoff/crossings/arolla_crossings.toml
+CROSSING_BENCHES := comparator dac tracking
+CROSSING_CORNERS := ss_cold_1v98 ss_rc_low ff_hot_1v62 ff_rc_high sf fs
+
+crossings: logic layout
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo $$bench $$corner; \
+	done; done | xargs -P 4 -L 1 sh -c '$(SIGNOFF) sim $(CROSSINGS) $$0 --corner $$1 \
+	  --out $(BUILD)/signoff/crossings/$$0.$$1 > $(BUILD)/crossings/$$0.$$1.log 2>&1; \
+	  echo $$? > $(BUILD)/crossings/$$0.$$1.rc'
+	$(PYTHON) design/crossings_table.py $(CROSSINGS) $(BUILD)/crossings $(BUILD)/crossings/table.rst \
+	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
+
+# drawn CDAC array and its plot for the datasheet
+layout:
+	$(PYTHON) layout/arolla_cdac_array.py $(BUILD)/layout/arolla_cdac_array.gds
+
+layout_plot: layout
+	$(PYTHON) layout/plot_array.py $(BUILD)/layout/arolla_cdac_array.gds doc/arolla_cdac_array.png
 
 clean:
 	rm -rf $(BUILD)
