@@ -64,10 +64,15 @@ set num_threads=1
 set error_lsb = 0
 set droop_lsb = 0
 set power_uw  = 0
+set wr_singlescale
+set wr_vecnames
 foreach sign 1 -1
   alterparam polarity = $sign
   reset
   tran 0.1n $&tstop
+
+  * every node voltage, for the switches' terminal and junction voltages
+  wrdata stress_{$sign}.dat allv
 
   * figures of this run
   meas tran plate_p_settled find v(top_p)      at=$&tsettled
