@@ -6,8 +6,9 @@
 arolla-sar design notes
 ========================
 
-Each note below records a failure met while building the first cut, its cause and its fix. Figures name
-the bench and corner that gave them, and all come from the schematic.
+Each note below records a failure met while building the macro, its cause and its fix. Figures name the bench
+and corner that gave them, and say whether the array was the schematic or the extracted layout. Every other
+cell is simulated from its schematic.
 
 1 Logic and simulation
 ======================
@@ -36,6 +37,54 @@ The first dc_levels run stopped with "unknown subckt" on the clock buffer. A com
 SIGNOFF_NETLIST only the cells that its entry lists, so the sky130_fd_sc_hd buffers of the top level were
 absent. The bench's cell list in signoff/arolla.toml now names the three kit buffers that the top level uses.
 
+1.4 Integration ringing on the supply currents
+----------------------------------------------
+
+In the first convert run at tt, i(vvdda) alternated between about -38 and +38 uA at every 0.1 ns step through
+whole high half cycles, the ringing of trapezoidal integration on capacitive nodes. The convert deck, which
+dc_levels reuses, now runs with gear integration, a 0.5 ns maximum step and the KLU solver. The same netlist
+(schematic array, tt) was run three ways, with the following results.
+
+============================  =============  ================  ==================  ===========
+Run                           max_error_lsb  analog_uw         dac_settling_lsb    Codes moved
+============================  =============  ================  ==================  ===========
+trapezoidal, 0.1 ns           0.6667         15.65             0.0100              reference
+gear and KLU, 0.5 ns          0.6667         15.60             0.0104              two, by one
+gear and KLU, 0.25 ns         0.6667         15.46             0.0095              one, by one
+============================  =============  ================  ==================  ===========
+
+Halving the maximum step moved one code of sixteen by one count (930 to 931, a level close to a transition),
+the power by 0.9% and the settling figure by 0.001 LSB, so 0.5 ns was kept. The gear run wrote 48,000 time
+points against 99,000 for trapezoidal integration.
+
+1.5 Run time of the benches
+---------------------------
+
+CI took 31 to 39 minutes on 8 cores with the first cut, of which about 10,800 core-seconds were the
+specification's benches. The offset bench started twelve ngspice processes a sample, each loading the circuit
+and settling an operating point again, and dc_levels started eight a corner, each from reset with a discarded
+first conversion. Both now drive one ngspice session over its pipes (arolla/session.py). The offset bench sends
+each measurement to the open session and destroys its plots after, so that no value outlives its run.
+dc_levels runs one transient in which the trim search takes one zero-input conversion a trial and pauses after
+it, the trim pins are changed with alter while the next conversion tracks, and the 16 levels follow. With the
+gear settings of 1.4, the wall times compare as below.
+
+==========================  ==========================  ==========================================
+Bench                       first cut                   now
+==========================  ==========================  ==========================================
+convert, tt                 296 s alone, 421 s in CI    185 s (schematic array), 208 s (extracted)
+dc_levels, one corner       549 s alone, 690 s in CI    261 s at tt (schematic), 363 s worst in the run below
+offset, one sample          40 s alone, 64 s in CI      33 s alone, 42 s mean in the run below
+==========================  ==========================  ==========================================
+
+On the same netlist the old offset bench and the new one printed the same nominal offsets, and over 30 samples
+at tt the same untrimmed sigma (3.46 mV). One sample's trimmed residual differed by one step of its bisection
+(1.8594 and 1.8906 mV), since the operating point that starts each run is now found from the previous run's
+state. The 30 samples took 183 s with the old bench and 161 s with the new one, on 8 cores. In the run
+`signoff run signoff/arolla.toml -j 6` (extracted array), the benches took 5,700 core-seconds in all: offset 3,940,
+dc_levels 1,320, convert 230, comparator, dac and tracking 220. The faults check added 214 s, and the whole
+run took 1,188 s.
+
 2 Bottom-plate drivers
 ======================
 
@@ -45,6 +94,14 @@ absent. The bench's cell list in signoff/arolla.toml now names the three kit buf
 With the first pull-up widths (bit 9 at 6 um) the dac bench settled in 6.07 ns at ss_cold. The fast NMOS step
 pulls the floating top plate down, which kicks the other bottom plates of that side down by up to 0.72 V, and
 their PMOS recovery set the tail. Pull-ups 1.5 times wider brought it to 4.06 ns (dac bench, ss_cold).
+
+2.2 Drivers for the 1.2 um unit
+-------------------------------
+
+Growing the unit from 1.0 to 1.2 um (5.1) raised the 210-unit bit's load by 40%, and the dac bench, now loaded
+by the comparator itself, settled in 5.28 ns at ss_cold against 4.06 ns before. Bits 9 to 5 were widened by a
+factor of 1.4 (bit 9: NMOS 2.8 um, PMOS 12.6 um), which brought it back to 4.04 ns (schematic array) and
+4.62 ns on the extracted array, whose straps couple each bit's bottom plate to its top plate.
 
 3 Sampling switch
 =================
@@ -65,12 +122,37 @@ charge from vout. A 20 fF kick capacitor now lifts the pull-up's gate ahead of t
 released on samp, an L = 1 keeper holds the lift, and the recharge path is two PMOS in series, the second
 enabled only once the bottom plate is grounded. The error fell to 0.02 LSB (tracking bench, tt).
 
-3.3 Short overstress of helper devices (open)
----------------------------------------------
+3.3 Short overstress of helper devices (open, three attempts)
+-------------------------------------------------------------
 
-For 0.15 to 0.8 ns after the gate falls, before the boosted node returns to vdda, some helper devices see up to
-vin + vdda: xmstart gate to drain 2.53 V at ff_hot, xmgate, xmpoff and xmpon 2.2 to 2.26 V. The main switch and
-xmfollow stay within vdda. This is listed in signoff/pending.
+At the sampling edge the gate is pulled to ground while the top plate is still boosted, because the bottom
+plate may only be grounded once xmfollow, whose gate is the switch gate, has turned off. Until the plate reaches
+ground, the devices between the boosted side (top, pgate) and the gate or samp carry up to vin + 0.87 vdda. The
+tracking bench prints the largest terminal voltage of every device of both switches (arolla/stress.py): 2.48 V at
+ff_hot (xmstart gate to drain), 2.43 V at tt, 2.37 V at ss_cold and 2.40 V at ss_hot, extracted array. The row
+switch_stress stays in signoff/pending. The attempts are recorded below.
+
+1. The first cut moved the boost capacitor's bottom plate from vin to vout (3.1), which took the main switch
+   within vdda but left the helpers at 2.53 V.
+2. xmfollow on a gate of its own, switched from pgate inside the boosted domain, with the switch gate tied to the
+   bottom plate: 0.04 to 0.06 LSB of sampled error, but 2.0 V at ss_cold and 2.19 V at ff_hot on helper devices,
+   and the pgate latch started in the tracking state only through the operating point.
+3. The gate dropped to the bottom plate by an NMOS turned on by the kicked pgate, never to ground, a cascoded
+   hold-state pull-down enabled by a nor of samp and pull, and the release device cascoded at vdda: 2.10 V at
+   ff_hot (the plate dips to -0.12 V at the start of tracking under a gate at vdda) and 1.85 V at ss_cold. The
+   kick that turns the drop device on also lifts gate and plate by about 0.2 V while xmfollow still conducts, so
+   the sampled error rose to 0.31 LSB at ff_hot and 0.42 LSB at ss_cold. A 13 fF capacitor from track to the
+   plate cancelled it (0.12 and 0.008 LSB), but a 25 fF one gave 0.8 LSB, and it pushed track 0.28 V below
+   ground, so it was not kept.
+
+In every attempt the chain's inverters overshoot their rails at fast edges by 0.09 V at ss_cold and up to
+0.1 V at ff_hot (drain to source of the NMOS, 1.71 V at ss_cold). A row bounded by vdda with the edges included
+therefore also needs slower edges in the chain, besides a boosted domain that stays within vdda.
+
+The body junctions reach 3.09 V at ff_hot, the boosted gate on xmcasc's drain over the p-substrate. That is far
+below the junction breakdown of the kit's diodes, at least 10.7 V for N+ and 10.2 V for P+ (SkyWater SKY130 PDK
+documentation, Device Details, Diodes), but beyond the 1.95 V body-to-source range over which the kit's 1.8 V
+transistor models are stated to hold (same document, 1.8V NMOS FET and 1.8V PMOS FET).
 
 4 Comparator and trim bank
 ==========================
@@ -115,15 +197,65 @@ Trim capacitors made from MOS gates of widths that span several model bins gave 
 At the default reltol a change of time step moved a measured offset by up to 0.6 mV. The offset bench now
 runs at reltol 3e-5 with a 1 ns step, which converged within 20 uV.
 
+4.7 Wire loads slowed the decision
+----------------------------------
+
+The comparator and trim bank had no wire loads in the first cut. With 0.1 fF per um of route on every routed
+net (2.5 fF on xp and xn, 1.5 fF on the regeneration nodes, 3 fF on the outputs), the decision at 0.6 V and
+ss_cold went from 6.5 to 7.43 ns against 8 ns, and 6.87 ns at the slowest crossing. The wire loads did not move
+the untrimmed offset (3.46 mV sigma over 30 samples at tt either way).
+
+4.8 Untrimmed offset on the extracted array
+-------------------------------------------
+
+Over 30 samples at tt the untrimmed offset's sigma printed 3.46 mV with the extracted array and 2.18 mV with the
+schematic array, the comparator unchanged (offset bench, `signoff sim ... offset --corner tt` with and without
+--schematic). The extracted netlist lists its 1,156 capacitors in another order, so the comparator's devices take
+other draws from the same seed, and the two sets of offsets share no sample. Tying the extraction's floating
+substrate node to vssa left all six samples tried unchanged to the printed digit. The extracted set holds the
+figure of record, 3.46 mV, above the 3.1 mV that the review's S4 aimed at; the trimmed residual stays at
+2.55 mV worst against 3.5 mV.
+
 5 Top-plate parasitic
 =====================
 
-5.1 Array share under 0.93 at ff_hot (open, attempt 1)
-------------------------------------------------------
+5.1 Array share under 0.93 at ff_hot (attempt 1)
+------------------------------------------------
 
 The offset bench works out alpha, the array's share of the top-plate capacitance, from the array and the
 comparator on each top plate. It gave 0.943 at tt, 0.955 at ss_cold and 0.926 at ff_hot (run .ci/run,
 schematic), against 0.93 for a parasitic under 7%. The input pair (pfet_01v8_lvt, W 30, L 1, sized for an
 untrimmed sigma under 3.5 mV) adds 42 fF at tt and 58 fF at ff_hot to each top plate, on top of the 40 fF wire
-estimate and 1.35 pF of array. A unit of 1.1 by 1.1 um (3.1 fF) or a smaller pair are the candidates for the
-next attempt. The row array_share stays in signoff/pending until then.
+estimate and 1.35 pF of array.
+
+5.2 A larger unit and the drawn array (attempt 2, met)
+------------------------------------------------------
+
+A smaller pair would raise the trimmed residual, so the unit grew to 1.2 by 1.2 um (3.65 fF at tt, 1.87 pF a
+side) and the pair kept W 30, L 1. On the extracted array the offset bench gives alpha = 0.975 at ss_cold, 0.969
+at tt and 0.961 at ff_hot (run `signoff run signoff/arolla.toml -j 6`). Of the drawn top plate's 206 fF of wiring,
+180 fF couple to the plate's own bottom plates and switch with them, so only 26 fF a side attenuate the steps,
+against the 40 fF that was estimated.
+
+6 Drawn array
+=============
+
+6.1 Top-plate straps beside the other side's straps
+---------------------------------------------------
+
+The first drawing interleaved P and N rows (P N N P), so that both sides shared the array's centre, and joined
+each side's met4 row straps on a spine at its own edge. Magic's extraction gave 58 fF between top_p and top_n and
+about 104 fF from each top plate to nodes that do not switch (5.6% of the array), because every P strap ran
+1.9 um from an N strap over the whole row. P now holds the upper half and N its mirror image, each bit symmetric
+about the centre of its half, so that straps of the two sides meet only at the centre line. A linear gradient
+then scales each half as a whole and leaves the weight ratios within a side unchanged. The ring was then drawn
+with the half and mirrored, after a ring drawn once had shorted top_n to vssa through the dummies' pads. The
+fixed top-plate capacitance is 25.7 fF a side, 3.6 fF of it to the other top plate, and the largest weight error
+is 0.10 LSB at ff_hot (cdac_weights, extracted array).
+
+6.2 Extraction time
+-------------------
+
+Magic extracts the 1,156 units with their dummies in about 1.2 s. Each metal piece is one polygon, each unit
+one capm rectangle, and the 2 by 2 via3 of a unit merge into one contact.
+

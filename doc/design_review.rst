@@ -11,8 +11,10 @@ arolla-sar design review
 
 The plan was read against the specification by reviewers who had no part in it. Each finding was worked as a
 concrete case by hand calculation and from the kit's model files, and the plan was fixed before any circuit was
-drawn. No limit of the specification was eased. A second reading of the plan added the cases X1 and X2. The
-last column names the test or run that covers each case, or says that it is not built yet.
+drawn. No limit of the specification was eased. A second reading of the plan added the cases X1 and X2. A
+reading of the first cut as built, its netlists, benches and waveforms, added C1 to C6, and a review of the
+orders for the drawn array added S4 and S5. The last column names the test or run that covers each case, or
+says that it is not built yet.
 
 2 Findings
 ==========
@@ -118,3 +120,58 @@ The findings are listed in the table below.
      - A higher trim code raises dout. The dc_levels bench makes its trim decisions with the production
        search's own decision function, so a reversed bank fails on transistors.
      - unit test of the search direction; dc_levels at every corner
+   * - C1
+     - minor
+     - The comparator and trim bank carried no wire loads, though every other cell did, so their decision time
+       and trim strength were those of a layout with no routing.
+     - Wire loads of 0.1 fF per um of route on every routed net of both cells, from a stated floorplan and
+       equal on both sides. The decision at 0.6 V and ss_cold went from 6.5 to 7.4 ns.
+     - comparator bench rows at every corner, run at ss_cold first; crossings
+   * - C2
+     - minor
+     - The dac bench loaded each top plate with a 4/0.5 um device of about 17 fF, while the comparator's pair
+       adds 42 to 58 fF.
+     - The dac bench loads the plates with the comparator and trim bank themselves, held in reset as while the
+       plates settle.
+     - dac_settle at every corner
+   * - C3
+     - minor
+     - In the convert run the vdda current alternated between about -38 and +38 uA at every 0.1 ns step, the
+       ringing of trapezoidal integration on capacitive nodes.
+     - Gear integration with a 0.5 ns maximum step and the KLU solver in the convert deck, which dc_levels
+       reuses. Halving the step moved one code of sixteen by one count and the power by 1%.
+     - convert at tt with the step halved, recorded in the design notes
+   * - C4
+     - serious
+     - CI took 31 to 39 minutes on 8 cores with half of the specification still to add. The offset bench started
+       12 ngspice processes a sample, and dc_levels started 8 a corner, each from reset.
+     - One ngspice session a sample and a corner, driven over its pipes. dc_levels runs its trim search and
+       its 16 levels in one transient, pausing after each trial conversion.
+     - wall time printed by .ci/run
+   * - C5
+     - serious
+     - For 0.15 to 0.8 ns at each sampling edge, helper devices of the bootstrap switch see up to vin + vdda,
+       2.48 V at ff_hot, because the gate is grounded while the bottom plate still holds vin.
+     - Not fixed. Two redesigns were simulated and neither kept (design notes, sampling switch). The row
+       switch_stress prints the figure and stays open.
+     - switch_stress at ff_hot (pending)
+   * - C6
+     - serious
+     - The array's share of the top-plate capacitance was 0.926 at ff_hot against 0.93.
+     - A 1.2 um unit (3.65 fF) and a drawn array whose top plates see 26 fF of fixed capacitance a side, with
+       the comparator pair unchanged.
+     - array_share at tt, ss_cold and ff_hot on the extracted array
+   * - S4
+     - serious
+     - Shrinking the comparator pair to raise alpha would raise the trimmed residual, which goes as about
+       0.52 mV plus 0.135 times the untrimmed offset, against a margin of 36%.
+     - alpha is raised by the larger unit alone; the pair keeps W 30, L 1. The untrimmed sigma printed 3.46 mV
+       on the extracted array's sample set, above the 3.1 mV aimed at (design notes, 4.8).
+     - offset_trimmed at tt, ss_cold and ff_hot (2.55 mV worst); array_share on the extracted array
+   * - S5
+     - serious
+     - A stress row bounding every pair of terminals by vdda can't pass, because the boosted gate sits at
+       vin + vdda above the p-substrate, the body of several devices, by design.
+     - The row bounds gate-source, gate-drain and drain-source by vdda. Body junctions are printed apart as
+       tracking.junction_v and compared with the kit's rating in the design notes.
+     - switch_stress at ff_hot (pending); tracking.junction_v

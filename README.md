@@ -29,7 +29,14 @@ early decision errors, and dout = clip(sum D(i) W(i), 0, 1023) with W(i) = 2 J(i
 
 The leaf cells are hand-written SPICE in cells/, one block a file. cells/arolla_adc.spice wires them to the
 sky130_fd_sc_hd buffers at the logic boundary and to the SAR logic, which ngspice runs through d_cosim from a
-Verilator build of rtl/. The capacitor array netlist is typed out by design/gen_cdac_array.py.
+Verilator build of rtl/. The capacitor array netlist is typed out by design/gen_cdac_array.py, and the array is
+drawn by layout/arolla_cdac_array.py, a gdstk script: 2 x 512 units of 1.2 by 1.2 um in a ring of dummies, each
+side's bits arranged about the centre of its half and the N half mirroring the P half. signoff/cdac_array.toml
+checks the drawn array (DRC in KLayout and Magic, LVS in netgen, each bit's extracted weight), and every bench of
+the macro simulates the extracted array. The other cells are simulated from their schematics with estimated wire
+loads.
+
+![CDAC array](doc/arolla_cdac_array.png)
 
 The macro's pins are listed in the table below. Analog power is vdda times its current plus vref times the
 reference source's current.
@@ -75,14 +82,18 @@ signoff/pending.
 ## 3 Commands
 
 The sign-off command `signoff` is a tool that this project needs on the machine, with ngspice 45 (with
-d_cosim and vlnggen), Verilator, g++, make, Python 3 and the sky130A kit under $PDK_ROOT. Only a run whose
+d_cosim and vlnggen), Verilator, g++, make, Magic, netgen, KLayout, Python 3 with the packages of
+requirements.txt (numpy, scipy, pytest, gdstk, matplotlib) and the sky130A kit under $PDK_ROOT. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic and runs the 16 DC levels of the convert bench at the typical corner, printing the codes |
+| `make sim` | builds the logic and the array's GDS and runs the 16 DC levels of the convert bench at the typical corner, printing the codes |
 | `make test` | runs the unit tests (pytest) and `signoff run` on every configuration in signoff/ |
+| `make layout` | writes build/layout/arolla_cdac_array.gds from layout/arolla_cdac_array.py |
+| `make layout_plot` | redraws doc/arolla_cdac_array.png from that GDS |
+| `make crossings` | runs the comparator, dac and tracking benches once at the six crossings of signoff/crossings/arolla_crossings.toml, outside CI, and writes build/crossings/table.rst |
 
 .ci/run installs the packages that it uses, runs `make test`, prints signoff/pending and its wall time.
 
@@ -91,11 +102,12 @@ signoff/pending.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells and the macro's top level (SPICE) |
+| layout/ | the array's gdstk script and its plot |
 | rtl/ | SAR sequencer and its d_cosim wrapper (SystemVerilog) |
 | benches/ | ngspice decks and command benches |
 | arolla/ | measurements that the benches print (Python) |
 | model/ | production trim search (Python) |
 | design/ | sizing tables, their generators, and the array netlist generator |
-| signoff/ | configuration, the copy of the locked limits, and the pending list |
+| signoff/ | configurations (the macro, the drawn array, and the crossings outside CI), the copy of the locked limits, and the pending list |
 | tests/ | unit tests and planted faults |
 | doc/ | design review and design notes |
