@@ -259,3 +259,15 @@ is 0.10 LSB at ff_hot (cdac_weights, extracted array).
 Magic extracts the 1,156 units with their dummies in about 1.2 s. Each metal piece is one polygon, each unit
 one capm rectangle, and the 2 by 2 via3 of a unit merge into one contact.
 
+6.3 Substrate under the array on no net
+---------------------------------------
+
+The extracted array put all its substrate capacitance on a node that Magic calls untied_substrate, which is no
+port: 18.5 fF from each top plate, 31 fF from the dummy ring and 0.9 to 28 fF from each bottom plate. The array
+had no substrate contact, so on silicon the substrate under it would reach ground only through taps elsewhere.
+The simulation netlist grounds that node, so the weights never showed it. A p+ tap ring 0.34 um wide, 0.2 um
+outside the array's metal, on li1 and met1, with one via stack a half to the dummies' met3, makes the substrate
+vssa. Each top plate now has 22.0 fF to vssa, the fixed top-plate capacitance went from 25.73 to 25.84 fF, the
+weights did not change to the printed digit, and the area grew from 9,710 to 9,975 um2 (cdac_weights, extracted
+array).
+

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # arolla_cdac_array.py  common-centroid CDAC unit array in gdstk
 # ----------------------------------------------------------------------------
-"""Writes the arolla_cdac_array cell: 2 x 512 cap_mim_m3_1 units and a ring of dummies."""
+"""Writes the arolla_cdac_array cell: 2 x 512 cap_mim_m3_1 units, a ring of dummies and a substrate tap ring."""
 
 import sys
 from pathlib import Path
@@ -13,6 +13,7 @@ import gdstk
 MET1, MET2, MET3, MET4 = (68, 20), (69, 20), (70, 20), (71, 20)
 VIA1, VIA2, VIA3 = (68, 44), (69, 44), (70, 44)
 CAPM = (89, 44)
+TAP, PSDM, LICON, LI1, MCON = (65, 44), (94, 20), (66, 44), (67, 20), (67, 44)
 LABEL = {MET1: (68, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # unit and grid, um
@@ -30,6 +31,12 @@ TRACK_WIDTH = 0.14
 BUS_WIDTH = 0.32
 BUS_PITCH = 0.6
 SPINE_WIDTH = 0.3
+
+# substrate tap ring
+RING_GAP = 0.2       # from the array's metal, over m1.2's 0.14
+RING_WIDTH = 0.34    # tap, li1 and met1, each 0.085 around one 0.17 licon and mcon
+CUT_PITCH = 0.5      # licon and mcon along the ring
+PSDM_ENCLOSURE = 0.125
 
 UNITS = {9: 210, 8: 147, 7: 76, 6: 40, 5: 20, 4: 8, 3: 6, 2: 3, 1: 1, 0: 1}
 
@@ -85,7 +92,8 @@ def runs(bits, row):
 # Drawing
 # ----------------------------------------------------------------------------
 # The P half is drawn, and N is its mirror image about the centre line. Grid
-# column 0 and 33 and grid row 0 and 33 are the dummies.
+# column 0 and 33 and grid row 0 and 33 are the dummies. A p+ tap ring around
+# the whole cell ties the substrate under it to vssa, the dummies' net.
 class Shapes:
     def __init__(self):
         self.boxes = []
@@ -126,7 +134,7 @@ def dummy(shapes, x, y, outward):
 
 
 def ring(shapes, axis):
-    """Dummies of the P half and their met3, which meets its mirror image at the centre line."""
+    """Dummies of the P half, their met3, which meets its mirror image at the centre line, and its tie to the taps."""
     left, _ = corner(0, 0)
     right, top = corner(GRID - 1, GRID - 1)
     places = [(column, GRID - 1) for column in range(GRID)]
@@ -138,6 +146,13 @@ def ring(shapes, axis):
     shapes.box(MET3, left - VIA_ZONE, top_y - UNIT - 2 * ENCLOSURE, right + UNIT + VIA_ZONE, top_y)
     shapes.box(MET3, left - VIA_ZONE, axis, left + UNIT + ENCLOSURE, top_y)
     shapes.box(MET3, right - ENCLOSURE, axis, right + UNIT + VIA_ZONE, top_y)
+
+    # vssa down to the tap ring: via2 and via1 between the first two dummies, met1 up to the ring
+    x, y = left + 0.5 * (UNIT + PITCH_X), top + 0.5 * UNIT
+    shapes.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    shapes.box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    shapes.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    shapes.box(MET1, x - 0.16, y - 0.16, x + 0.16, top_y + RING_GAP + RING_WIDTH)
 
 
 def spine_x():
@@ -196,6 +211,41 @@ def half(bits):
     return shapes
 
 
+def cuts(shapes, layer, x0, y0, x1, y1):
+    """A row of 0.17 um cuts along a ring side, clear of its ends."""
+    along = x1 - x0 > y1 - y0
+    start, end = (x0, x1) if along else (y0, y1)
+    middle = 0.5 * (y0 + y1) if along else 0.5 * (x0 + x1)
+    count = int((end - start - 2 * RING_WIDTH) / CUT_PITCH)
+    first = 0.5 * (start + end) - 0.5 * (count - 1) * CUT_PITCH
+    for k in range(count):
+        c = first + k * CUT_PITCH
+        if along:
+            shapes.box(layer, c - 0.085, middle - 0.085, c + 0.085, middle + 0.085)
+        else:
+            shapes.box(layer, middle - 0.085, c - 0.085, middle + 0.085, c + 0.085)
+
+
+def tap_ring(shapes, x0, y0, x1, y1):
+    """P+ tap ring around the array under li1, and under met1 except where the buses leave the array."""
+    x0, y0, x1, y1 = x0 - RING_GAP, y0 - RING_GAP, x1 + RING_GAP, y1 + RING_GAP
+    w, e = RING_WIDTH, PSDM_ENCLOSURE
+    opening = bus_x(9) - BUS_WIDTH / 2 - RING_GAP
+    sides = (
+        ((x0 - w, y0 - w, x1 + w, y0), opening),
+        ((x0 - w, y1, x1 + w, y1 + w), opening),
+        ((x0 - w, y0, x0, y1), None),
+        ((x1, y0, x1 + w, y1), None),
+    )
+    for (a, b, c, d), end in sides:
+        shapes.box(TAP, a, b, c, d)
+        shapes.box(PSDM, a - e, b - e, c + e, d + e)
+        shapes.box(LI1, a, b, c, d)
+        cuts(shapes, LICON, a, b, c, d)
+        shapes.box(MET1, a, b, end or c, d)
+        cuts(shapes, MCON, a, b, end or c, d)
+
+
 def labels(cell, axis):
     """Port labels on metal, in the top cell."""
     spine = 0.5 * sum(spine_x())
@@ -216,7 +266,9 @@ def draw():
     axis = 0.5 * (top + UNIT)
     upper = half(bits)
     ring(upper, axis)
-    boxes = upper.boxes + upper.mirrored(axis).boxes
+    taps = Shapes()
+    tap_ring(taps, -VIA_ZONE, -ENCLOSURE, bus_x(0) + BUS_WIDTH / 2, top + UNIT + ENCLOSURE)
+    boxes = upper.boxes + upper.mirrored(axis).boxes + taps.boxes
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("arolla_cdac_array")
@@ -224,9 +276,9 @@ def draw():
     for layer, x0, y0, x1, y1 in boxes:
         by_layer.setdefault(layer, []).append(gdstk.rectangle((round(x0, 3), round(y0, 3)), (round(x1, 3), round(y1, 3))))
 
-    # one polygon a piece of metal; cuts and capm stay rectangles
+    # one polygon a piece of metal, tap or implant; cuts and capm stay rectangles
     for (layer, datatype), boxes in by_layer.items():
-        if (layer, datatype) in (MET1, MET2, MET3, MET4):
+        if (layer, datatype) in (TAP, PSDM, LI1, MET1, MET2, MET3, MET4):
             boxes = gdstk.boolean(boxes, [], "or", precision=1e-3)
         for polygon in boxes:
             polygon.layer, polygon.datatype = layer, datatype

@@ -16,7 +16,7 @@ from matplotlib.patches import Patch, Rectangle  # noqa: E402
 
 # drawing order, bottom up
 LAYERS = (
-    ((68, 20), "met1 bottom-plate buses", "#7b3294", 0.9),
+    ((68, 20), "met1 buses and tap ring", "#7b3294", 0.9),
     ((69, 20), "met2 bottom-plate tracks", "#1b9e77", 0.9),
     ((70, 20), "met3 bottom plates", "#a6bddb", 0.8),
     ((89, 44), "capm top plates", "#e6550d", 0.9),
