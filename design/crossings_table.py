@@ -173,7 +173,7 @@ def crossings_table(config, logs, benches, corners, root=None):
     failed = sum(entry.failed for entry in entries)
     missed = sum(entry.status == "missed" for entry in entries)
     text = "\n\n".join([
-        ".. crossings run: signoff sim of each bench at each crossing, on the schematic",
+        ".. crossings run: signoff sim of each bench at each crossing, extracted array, other cells schematic",
         simple_table(["Crossing", "Process", "VDD (V)", "Temp (C)", "Passives"], conditions),
         simple_table(["Crossing", "Row", "Figure", "Limit", "Unit", "Status"], results),
         f"{len(entries)} row figures, {missed} missed, {failed} failed.",

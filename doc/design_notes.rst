@@ -271,3 +271,95 @@ vssa. Each top plate now has 22.0 fF to vssa, the fixed top-plate capacitance we
 weights did not change to the printed digit, and the area grew from 9,710 to 9,975 um2 (cdac_weights, extracted
 array).
 
+7 Crossings
+===========
+
+7.1 Crossings of supply, temperature and passives
+-------------------------------------------------
+
+The shortest bench of each block (comparator, dac and tracking) was run once outside CI at six crossings of the
+specification's ranges that the sign-off corners do not reach: slow and cold at the highest supply, fast and hot
+at the lowest supply, each process with the opposite passives, and the two skewed processes at 1.8 V and 27 C,
+all with vref at 1.2 V. The run is `make crossings` at commit 5a5c666, which calls signoff sim for each bench at
+each crossing. Every figure comes from the extracted array with the other cells' schematics. Every row of the
+three benches held at every crossing except switch_stress, which is open at every corner (3.3). The crossings
+are listed in the table below.
+
+============  =======  =======  ========  ========
+Crossing      Process  VDD (V)  Temp (C)  Passives
+============  =======  =======  ========  ========
+ss_cold_1v98  ss       1.98     0         high
+ss_rc_low     ss       1.62     0         low
+ff_hot_1v62   ff       1.62     105       low
+ff_rc_high    ff       1.98     105       high
+sf            sf       1.8      27        typical
+fs            fs       1.8      27        typical
+============  =======  =======  ========  ========
+
+The comparator comes closest to a limit at ss_rc_low, with a decision of 6.87 ns against 8 ns, which is still
+below the 7.43 ns of ss_cold. The tracking error is largest at ss_rc_low (0.089 LSB against 0.067 LSB at ss_cold).
+The plates settle within 0.001 LSB before the sampling edge, so the extra error is the main switch's charge at
+the edge landing on the smaller array and boost capacitor of cap low. The bootstrap's stress is largest at the
+highest supply with cap high, 2.58 V at ss_cold_1v98 and ff_rc_high, above the 2.48 V of ff_hot. The figures of
+each row at each crossing are given below.
+
+============  =======================  =========  ============  ====  ======
+Crossing      Row                      Figure     Limit         Unit  Status
+============  =======================  =========  ============  ====  ======
+ss_cold_1v98  comparator_decision_060  3.815      at most 8     ns    met
+ss_cold_1v98  comparator_decision_004  3.587      at most 8     ns    met
+ss_cold_1v98  comparator_hold          18.23      at least 10   ns    met
+ss_cold_1v98  comparator_stale         0          at most 0           met
+ss_cold_1v98  comparator_wrong         0          at most 0           met
+ss_rc_low     comparator_decision_060  6.866      at most 8     ns    met
+ss_rc_low     comparator_decision_004  5.861      at most 8     ns    met
+ss_rc_low     comparator_hold          18.35      at least 10   ns    met
+ss_rc_low     comparator_stale         0          at most 0           met
+ss_rc_low     comparator_wrong         0          at most 0           met
+ff_hot_1v62   comparator_decision_060  4.276      at most 8     ns    met
+ff_hot_1v62   comparator_decision_004  4.978      at most 8     ns    met
+ff_hot_1v62   comparator_hold          18.14      at least 10   ns    met
+ff_hot_1v62   comparator_stale         0          at most 0           met
+ff_hot_1v62   comparator_wrong         0          at most 0           met
+ff_rc_high    comparator_decision_060  2.964      at most 8     ns    met
+ff_rc_high    comparator_decision_004  3.359      at most 8     ns    met
+ff_rc_high    comparator_hold          18.11      at least 10   ns    met
+ff_rc_high    comparator_stale         0          at most 0           met
+ff_rc_high    comparator_wrong         0          at most 0           met
+sf            comparator_decision_060  4.753      at most 8     ns    met
+sf            comparator_decision_004  4.189      at most 8     ns    met
+sf            comparator_hold          18.28      at least 10   ns    met
+sf            comparator_stale         0          at most 0           met
+sf            comparator_wrong         0          at most 0           met
+fs            comparator_decision_060  3.785      at most 8     ns    met
+fs            comparator_decision_004  4.545      at most 8     ns    met
+fs            comparator_hold          18.13      at least 10   ns    met
+fs            comparator_stale         0          at most 0           met
+fs            comparator_wrong         0          at most 0           met
+ss_cold_1v98  dac_settle               4.26       at most 8     ns    met
+ss_rc_low     dac_settle               3.42       at most 8     ns    met
+ff_hot_1v62   dac_settle               4.08       at most 8     ns    met
+ff_rc_high    dac_settle               4.58       at most 8     ns    met
+sf            dac_settle               3.6        at most 8     ns    met
+fs            dac_settle               4.28       at most 8     ns    met
+ss_cold_1v98  tracking                 0.01782    at most 0.5   LSB   met
+ss_cold_1v98  tracking_droop           0.0004735  at most 0.25  LSB   met
+ss_cold_1v98  switch_stress            2.579      at most 1.98  V     missed
+ss_rc_low     tracking                 0.08909    at most 0.5   LSB   met
+ss_rc_low     tracking_droop           0.000355   at most 0.25  LSB   met
+ss_rc_low     switch_stress            2.301      at most 1.98  V     missed
+ff_hot_1v62   tracking                 0.01173    at most 0.5   LSB   met
+ff_hot_1v62   tracking_droop           0.0112     at most 0.25  LSB   met
+ff_hot_1v62   switch_stress            2.295      at most 1.98  V     missed
+ff_rc_high    tracking                 0.02798    at most 0.5   LSB   met
+ff_rc_high    tracking_droop           0.007567   at most 0.25  LSB   met
+ff_rc_high    switch_stress            2.58       at most 1.98  V     missed
+sf            tracking                 0.04207    at most 0.5   LSB   met
+sf            tracking_droop           0.0004035  at most 0.25  LSB   met
+sf            switch_stress            2.372      at most 1.98  V     missed
+fs            tracking                 0.004779   at most 0.5   LSB   met
+fs            tracking_droop           0.0001404  at most 0.25  LSB   met
+fs            switch_stress            2.472      at most 1.98  V     missed
+============  =======================  =========  ============  ====  ======
+
+54 row figures, 6 missed, 0 failed.
