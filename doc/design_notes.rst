@@ -72,18 +72,18 @@ gear settings of 1.4, the wall times compare as below.
 ==========================  ==========================  ==========================================
 Bench                       first cut                   now
 ==========================  ==========================  ==========================================
-convert, tt                 296 s alone, 421 s in CI    185 s (schematic array), 208 s (extracted)
-dc_levels, one corner       549 s alone, 690 s in CI    261 s at tt (schematic), 363 s worst in the run below
-offset, one sample          40 s alone, 64 s in CI      33 s alone, 42 s mean in the run below
+convert, tt                 296 s alone, 421 s in CI    208 s alone, 365 s in CI (extracted)
+dc_levels, one corner       549 s alone, 690 s in CI    261 s at tt (schematic), 529 s worst in CI
+offset, one sample          40 s alone, 64 s in CI      33 s alone, 39 s mean in CI
 ==========================  ==========================  ==========================================
 
 On the same netlist the old offset bench and the new one printed the same nominal offsets, and over 30 samples
 at tt the same untrimmed sigma (3.46 mV). One sample's trimmed residual differed by one step of its bisection
-(1.8594 and 1.8906 mV), since the operating point that starts each run is now found from the previous run's
-state. The 30 samples took 183 s with the old bench and 161 s with the new one, on 8 cores. In the run
-`signoff run signoff/arolla.toml -j 6` (extracted array), the benches took 5,700 core-seconds in all: offset 3,940,
-dc_levels 1,320, convert 230, comparator, dac and tracking 220. The faults check added 214 s, and the whole
-run took 1,188 s.
+(1.8594 and 1.8906 mV). The likely cause is the operating point that starts each run, now found from the
+previous run's state, which was not examined further. The 30 samples took 183 s with the old bench and 161 s with the new one, on 8 cores. In .ci/run on a
+clean clone at commit 7f4d3b8 (extracted array), the benches took about 6,300 core-seconds: offset 3,660 (93 runs,
+39 s mean), dc_levels 2,030 (529 s at the slowest corner), convert 365, comparator, dac and tracking 220. The
+faults check added 237 s, the array's own configuration 15 s, and .ci/run printed a wall time of 1,071 s.
 
 2 Bottom-plate drivers
 ======================

@@ -55,29 +55,33 @@ reference source's current.
 
 ## 2 Results
 
-The table below gives the first cut's figures. Every figure comes from the schematic (the leaf cells'
-SPICE netlists with estimated wire loads; nothing is drawn or extracted yet), from one run of .ci/run, that is
-`signoff run signoff/arolla.toml`, whose verdict was not yet a pass. The worst corner is named.
+The table below gives the figures of one run of .ci/run on a clean clone at commit 7f4d3b8, that is `signoff
+run` on signoff/arolla.toml and signoff/cdac_array.toml, whose verdicts were SIGNOFF OPEN and SIGNOFF PASS. The
+array is the extracted layout (capacitance only) in every figure. Every other cell is its schematic with
+estimated wire loads. The worst corner is named.
 
 | Figure | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| 16 DC levels, trim at 32, endpoint error | 2 LSB | 0.53 LSB | tt | convert |
-| 16 DC levels after the trim search | 2 LSB | 0.67 LSB (0.47 to 0.67) | ff_hot | dc_levels |
-| analog and reference power at 2 MS/s | 60 uW | 13.5 uW (reference 2.6 uW) | tt | convert |
-| logic boundary buffers (vddd), reported | none | 3.7 uW | tt | convert |
-| trimmed comparator offset, 30 samples, 1.62 to 1.98 V, 0 to 105 C | 3.5 mV | 2.23 mV | ss_cold | offset |
-| untrimmed offset sigma, 30 samples | none | 2.17 mV | tt | offset |
-| sampled error of a full-scale step | 0.5 LSB | 0.096 LSB | ss_cold | tracking |
-| held-plate droop over 11 cycles | 0.25 LSB | 0.018 LSB | ff_hot | tracking |
-| comparator decision, 0.5 LSB at 0.6 V / 0.04 V | 8 ns | 6.5 ns / 5.7 ns | ss_cold / ss_hot | comparator |
+| 16 DC levels, trim at 32, endpoint error | 2 LSB | 0.67 LSB | tt | convert |
+| 16 DC levels after the trim search | 2 LSB | 1 LSB (0.6 to 1) | ss_cold | dc_levels |
+| analog and reference power at 2 MS/s | 60 uW | 16.5 uW (reference 4.2 uW) | tt | convert |
+| logic boundary buffers (vddd), reported | none | 3.8 uW | tt | convert |
+| trimmed comparator offset, 30 samples, 1.62 to 1.98 V, 0 to 105 C | 3.5 mV | 2.55 mV | ss_cold | offset |
+| untrimmed offset sigma, 30 samples | none | 3.46 mV | tt | offset |
+| sampled error of a full-scale step | 0.5 LSB | 0.067 LSB | ss_cold | tracking |
+| held-plate droop over 11 cycles | 0.25 LSB | 0.012 LSB | ff_hot | tracking |
+| bootstrap terminal voltage, edges included | 1.98 V | 2.48 V (missed, open) | ff_hot | tracking |
+| comparator decision, 0.5 LSB at 0.6 V / 0.04 V | 8 ns | 7.43 ns / 6.33 ns | ss_cold / ss_hot | comparator |
 | comparator hold after the register edge | 10 ns | 18.1 ns | ff_hot | comparator |
-| bottom-plate settling to 0.25 LSB | 8 ns | 4.2 ns | ss_hot | dac |
-| array share of the top-plate capacitance | at least 0.93 | 0.926 (missed) | ff_hot | offset |
+| bottom-plate settling to 0.25 LSB | 8 ns | 4.84 ns | ss_hot | dac |
+| array share of the top-plate capacitance | at least 0.93 | 0.961 | ff_hot | offset |
+| largest bit weight error of the drawn array | 0.5 LSB | 0.10 LSB | ff_hot | cdac_weights |
+| drawn array: DRC (KLayout, Magic), LVS | clean, match | clean, match; 9,975 um2 | | cdac_array |
 | model SNDR, model agreement, logic bench and flow | | not built yet | | |
 
-The convert bench printed the codes 23, 88, 154, 219, 284, 349, 415, 480, 545, 610, 676, 741, 806, 872, 937
-and 1002 for the 16 levels at tt, which puts alpha near 0.943. The open rows and parts are listed in
-signoff/pending.
+The convert bench printed the codes 35, 98, 162, 226, 290, 353, 417, 481, 545, 608, 672, 736, 799, 863, 927
+and 990 for the 16 levels at tt, which puts alpha near 0.966. The run took 1,071 s on 8 cores. The open rows
+and parts are listed in signoff/pending.
 
 ## 3 Commands
 
