@@ -19,8 +19,23 @@ module arolla_sar (
   localparam logic [3:0] FIRST_COMPARE = 4'd3;
 
   // code weights W(i) = 2 J(i+1), W(10) = 1
-  localparam logic [10:0] WEIGHT [11] = '{11'd420, 11'd294, 11'd152, 11'd80, 11'd40,
-                                          11'd16, 11'd12, 11'd6, 11'd2, 11'd2, 11'd1};
+  // A function, because Icarus and Yosys's read_verilog refuse an unpacked array parameter.
+  function automatic logic [10:0] weight(input int index);
+    case (index)
+      0:       weight = 11'd420;
+      1:       weight = 11'd294;
+      2:       weight = 11'd152;
+      3:       weight = 11'd80;
+      4:       weight = 11'd40;
+      5:       weight = 11'd16;
+      6:       weight = 11'd12;
+      7:       weight = 11'd6;
+      8:       weight = 11'd2;
+      9:       weight = 11'd2;
+      10:      weight = 11'd1;
+      default: weight = 11'd0;
+    endcase
+  endfunction
 
   logic [3:0]  cycle;
   logic [3:0]  next_cycle;
@@ -43,9 +58,9 @@ module arolla_sar (
 
   // output code
   always_comb begin
-    raw_code = decision ? WEIGHT[10] : 11'd0;
+    raw_code = decision ? weight(10) : 11'd0;
     for (int i = 0; i < 10; i++)
-      if (decisions[i]) raw_code = raw_code + WEIGHT[i];
+      if (decisions[i]) raw_code = raw_code + weight(i);
   end
 
   // sequencer
