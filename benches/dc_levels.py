@@ -8,6 +8,9 @@ The first conversion after reset is discarded. The trim search then takes one ze
 conversion a trial, its trim pins set while the conversion before it ends, and the 16 levels
 follow at the code that it found. The transient pauses after each trial so that the search can
 choose the next code.
+
+The model then converts the same 16 levels at the same trim, noise off, with its parameters
+from this corner's block runs, and model_gap_lsb is the largest difference of the two codes.
 """
 
 import os
@@ -18,13 +21,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from arolla import blocks                                        # noqa: E402
 from arolla.convert_report import measure                       # noqa: E402
 from arolla.session import Session, SimulationError              # noqa: E402
 from arolla.transfer import MeasurementError, dc_levels_v, max_error_lsb   # noqa: E402
-from model import trim                                           # noqa: E402
+from model import converter, trim                                # noqa: E402
 
-# six trial codes and the neighbour, one conversion each
-SEARCH_CONVERSIONS = trim.BITS + 1
+# both ends, six trial codes and the neighbour, one conversion each
+SEARCH_CONVERSIONS = trim.BITS + 3
 
 
 def deck(header, netlist, folder, params):
@@ -134,12 +138,27 @@ def main():
         raise MeasurementError(f"{len(levels)} level codes, 16 expected")
     print(f"max_error_lsb = {max_error_lsb(dc_levels_v(), levels):.4g}")
     print(f"dac_settling_lsb = {found['dac_settling_lsb']:.4g}")
+
+    # the model on the same levels and trim, noise off
+    values, _ = blocks.model_parameters(blocks.Corner.from_environment(), trim=code, trim_ends=False, noise=False)
+    modelled = converter.convert(dc_levels_v(), converter.Parameters.from_dict(values), code)
+    for index, value in enumerate(modelled):
+        print(f"model_code_{index:02d} = {value}")
+    print(f"model_gap_lsb = {model_gap(levels, modelled)}")
     return 0
+
+
+def model_gap(measured, modelled):
+    """Largest code difference between the transistors and the model on the same levels."""
+    if len(measured) != len(modelled) or not len(measured):
+        raise MeasurementError(f"{len(measured)} transistor codes against {len(modelled)} of the model")
+    return int(max(abs(int(a) - int(b)) for a, b in zip(measured, modelled)))
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (KeyError, OSError, SimulationError, MeasurementError, trim.HistogramError) as error:
+    except (KeyError, OSError, SimulationError, MeasurementError, trim.HistogramError,
+            converter.ParameterError) as error:
         print(f"dc_levels: {error}", file=sys.stderr)
         sys.exit(1)

@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from arolla.session import Session, SimulationError, parse_values   # noqa: E402,F401
+from model import trim                                               # noqa: E402
 
 CYCLE = 35.714e-9              # 28 MHz
 HALF = CYCLE / 2
@@ -64,16 +65,16 @@ def saturated(decisions):
     return len(set(decisions)) == 1
 
 
-def trim_search(residual_positive, bits=6):
+def trim_search(trip_point, bits=trim.BITS):
     """Binary search from the top bit; returns the last two codes (c, c + 1).
 
-    residual_positive(code) is True when the trip point at that code is still above
-    zero, so the code has to rise. The trip point falls as the code rises.
+    trip_point(code) is the comparator's trip point at that code, or its sign. A positive trip
+    point makes a zero input read low, so the decision is the production search's own.
     """
     code = 0
     for bit in reversed(range(bits)):
         trial = code | 1 << bit
-        if residual_positive(trial):
+        if trim.keeps_bit(-trip_point(trial)):
             code = trial
     return code, min(code + 1, 2 ** bits - 1)
 
@@ -296,13 +297,13 @@ def report(bench):
         offset_060 = measured(bench, "untrimmed_060", CENTRE_CODE, COMMON_MODE_TRACK, offset_060, 0.04, 8)
 
     # trim search at 27 C and 1.8 V: one comparison at zero input for each trial code
-    def residual_positive(code):
+    def trip_point(code):
         if code == CENTRE_CODE:
-            return untrimmed > 0
+            return untrimmed
         (value, _), = bench.offsets(f"search_{code}", [(code, common_mode, 0.0, 0.04, 1)])
-        return value > 0      # one decision: +span/2 when the comparator said 0
+        return value          # one decision: +span/2 when the comparator said 0
 
-    low, high = trim_search(residual_positive)
+    low, high = trim_search(trip_point)
     codes = sorted({low, high})
     found = bench.offsets("bracket", [(code, common_mode, 0.0, 0.001, 6) for code in codes])
     bracket = {}

@@ -13,7 +13,7 @@ The plan was read against the specification by reviewers who had no part in it. 
 concrete case by hand calculation and from the kit's model files, and the plan was fixed before any circuit was
 drawn. No limit of the specification was eased. A second reading of the plan added the cases X1 and X2. A
 reading of the first cut as built, its netlists, benches and waveforms, added C1 to C6, and a review of the
-orders for the drawn array added S4 and S5. The last column names the test or run that covers each case, or
+orders for the drawn array, the model and the logic's views added S1 to S5. The last column names the test or run that covers each case, or
 says that it is not built yet.
 
 2 Findings
@@ -52,7 +52,7 @@ The findings are listed in the table below.
        full scale clips and the model gives about 49 dB.
      - The full scale is +-1.2 alpha V per corner, the SNDR tone sits at -1 dB of it, and the parasitic stays
        under 7% at every corner.
-     - sndr at every corner (model not built yet); dc_levels, whose end levels clip first
+     - sndr at every corner (model bench, tone at -1 dB of 1.2 alpha V); dc_levels, whose end levels clip first
    * - R4
      - serious
      - The DAC owns only the high half cycle. Logic at 5 ns and settling at 12 ns left 0.85 ns at ss_hot, and
@@ -76,7 +76,7 @@ The findings are listed in the table below.
      - minor
      - A model that subtracts the step's weight whatever the decision runs to code 0 at -100 LSB.
      - D = 1 subtracts the P side's weight and D = 0 adds the N side's.
-     - model_agreement (model not built yet)
+     - model_agreement at every corner; tests/test_model.py
    * - R8
      - minor
      - A PMOS-input StrongARM resets both outputs low, which is the forbidden input of a NAND SR latch.
@@ -98,12 +98,12 @@ The findings are listed in the table below.
      - After reset the boost capacitors are empty, so the first code converts whatever the plates held, with
        valid high.
      - Reset holds samp low and the bottom plates at vref, and valid stays low for the first conversion.
-     - convert_typ (two reset cycles, first conversion discarded); logic reset test not built yet
+     - convert_typ (two reset cycles, first conversion discarded); logic_reset
    * - R12
      - minor
      - valid was "on change" in one place and "every conversion" in another, so a held DC level gave one code.
      - valid pulses at the end of every conversion.
-     - convert_typ counts 16 valid pulses for 16 conversions; logic bench not built yet
+     - convert_typ counts 16 valid pulses for 16 conversions; logic_bench
    * - X1
      - serious
      - The flow's slack rows would not time the loop through the comparator. If the latch cleared at the rising
@@ -161,6 +161,30 @@ The findings are listed in the table below.
      - A 1.2 um unit (3.65 fF) and a drawn array whose top plates see 26 fF of fixed capacitance a side, with
        the comparator pair unchanged.
      - array_share at tt, ss_cold and ff_hot on the extracted array
+   * - S1
+     - serious
+     - A trim procedure that refused a converter stuck at one code on each histogram would refuse dc_levels' own
+       search, which takes one noiseless conversion a step, so that every histogram has one bin.
+     - A stuck converter is judged across the search: the same mean code at trims 0 and 63, or a mean at code 0
+       or 1023. Trims 0 and 63 are measured first, and a one-bin histogram passes.
+     - tests/test_trim.py (one-bin search passes, three stuck converters refused); dc_levels at every corner
+   * - S2
+     - serious
+     - Neither planted circuit fault first suggested could fail a model row. A trim capacitor only shifts the
+       offset, which the -1 dB tone's headroom absorbs, and a patch to the array netlist only changes the LVS
+       reference once the layout is simulated.
+     - The model's weights are top-plate steps driven through arolla_cdac_driver, where the fault is planted (the
+       P-side inverter of the 20-unit bit, where E = 0, on the 40-unit bit's gate line). The trim step is a
+       model parameter from the same corner. The driver has no vdda, so the pull-up on vdda first suggested
+       could not be drawn as a slip inside it.
+     - fault tests/faults/driver_bit5_gate_on_bit6.patch failing sndr (27.3 dB at tt)
+   * - S3
+     - serious
+     - rtl/arolla_sar.sv declared its weights as an unpacked array parameter, which Icarus 13 and Yosys's
+       read_verilog refuse, so neither the reset test nor the flow could read it.
+     - The weights are a function. make logic compiles the RTL and its testbenches with iverilog, and the flow
+       reads the RTL with the slang front end.
+     - make logic; logic_bench; logic_reset; the flow rows
    * - S4
      - serious
      - Shrinking the comparator pair to raise alpha would raise the trimmed residual, which goes as about

@@ -16,13 +16,21 @@ class HistogramError(ValueError):
     """The histogram can't be trusted for a trim decision."""
 
 
+class StuckError(HistogramError):
+    """The converter's zero-input code does not follow the trim pins."""
+
+
 def mean_code(histogram, samples=SAMPLES):
     """Mean code of a histogram given as 1024 counts. Refuses anything else."""
     counts = np.asarray(histogram)
     if counts.shape != (CODES,):
         raise HistogramError(f"a histogram has {CODES} bins, this one has shape {counts.shape}")
-    if not np.issubdtype(counts.dtype, np.integer) and not np.all(np.mod(counts, 1) == 0):
-        raise HistogramError("counts must be whole numbers")
+    if not (np.issubdtype(counts.dtype, np.integer) or np.issubdtype(counts.dtype, np.floating)):
+        raise HistogramError(f"counts of type {counts.dtype} are not numbers")
+    if not np.all(np.isfinite(counts)):
+        raise HistogramError("a count is not a finite number")
+    if not np.all(np.mod(counts, 1) == 0):
+        raise HistogramError("a count is not a whole number")
     if np.any(counts < 0):
         raise HistogramError("a count is negative")
     if counts.sum() != samples:
@@ -33,21 +41,47 @@ def mean_code(histogram, samples=SAMPLES):
 def histogram(codes):
     """1024 counts of a list of codes."""
     values = np.asarray(codes)
-    if values.ndim != 1 or np.any(values < 0) or np.any(values >= CODES) or np.any(np.mod(values, 1) != 0):
-        raise HistogramError("codes must be whole numbers from 0 to 1023")
+    if values.ndim != 1 or values.size == 0:
+        raise HistogramError("codes must be a non-empty list")
+    if not (np.issubdtype(values.dtype, np.integer) or np.issubdtype(values.dtype, np.floating)):
+        raise HistogramError(f"codes of type {values.dtype} are not numbers")
+    if not np.all(np.isfinite(values)):
+        raise HistogramError("a code is not a finite number")
+    if np.any(np.mod(values, 1) != 0):
+        raise HistogramError("a code is not a whole number")
+    if np.any(values < 0) or np.any(values >= CODES):
+        raise HistogramError(f"a code lies outside 0 to {CODES - 1}")
     return np.bincount(values.astype(int), minlength=CODES)
 
 
-def keeps_bit(mean):
-    """Trial decision: the code still reads low, so the trial bit stays set."""
-    return mean <= TARGET
+def keeps_bit(code_error):
+    """Trial decision of the search, shared by every trim search of the project.
+
+    code_error is how far the zero-input code lies above its target, in any unit. A code that
+    reads low keeps the trial bit set, because a higher trim code raises dout."""
+    return code_error <= 0
+
+
+def stuck(means):
+    """Reason why the means of a search show a converter that ignores its trim, or None.
+
+    Judged across the search and never on one histogram: a noiseless converter gives one
+    bin a histogram, which is normal."""
+    if 0 in means and (1 << BITS) - 1 in means and means[0] == means[(1 << BITS) - 1]:
+        return f"the mean code is {means[0]:g} at trim 0 and at trim {(1 << BITS) - 1}"
+    for trim, mean in sorted(means.items()):
+        if mean in (0, CODES - 1):
+            return f"the mean code is {mean:g} at trim {trim}"
+    return None
 
 
 def search(measure, samples=SAMPLES):
     """Trim code whose mean zero-input code lies nearest 512.5.
 
-    measure(trim) returns the histogram of that trim code. The search tries each bit from the MSB and ends on
-    the nearer of the last two codes. Returns (trim, {trim: mean code}) with every mean it measured."""
+    measure(trim) returns the histogram of that trim code. Trims 0 and 63 are measured first, to
+    refuse a converter whose code does not follow its trim. The search then tries each bit from
+    the MSB and ends on the nearer of the last two codes. Returns (trim, {trim: mean code}) with
+    every mean it measured."""
     means = {}
 
     def mean(trim):
@@ -55,12 +89,21 @@ def search(measure, samples=SAMPLES):
             means[trim] = mean_code(measure(trim), samples)
         return means[trim]
 
+    def refuse_stuck():
+        reason = stuck(means)
+        if reason:
+            raise StuckError(f"the converter does not follow its trim: {reason}")
+
+    mean(0)
+    mean((1 << BITS) - 1)
+    refuse_stuck()
     trim = 0
     for bit in reversed(range(BITS)):
         trial = trim | (1 << bit)
-        if keeps_bit(mean(trial)):
+        if keeps_bit(mean(trial) - TARGET):
             trim = trial
     neighbour = trim + 1 if trim < (1 << BITS) - 1 else trim - 1
     if abs(mean(neighbour) - TARGET) < abs(mean(trim) - TARGET):
         trim = neighbour
+    refuse_stuck()
     return trim, means

@@ -68,21 +68,21 @@ def test_saturation_flags_a_trip_beyond_the_span():
 # ----------------------------------------------------------------------------
 def test_trim_search_positive_offset():
     trip = linear_trim(5e-3)
-    low, high = offset.trim_search(lambda code: trip(code) > 0)
+    low, high = offset.trim_search(trip)
     assert (low, high) == (42, 43)
     assert offset.nearer_code({low: trip(low), high: trip(high)}) == 43
 
 
 def test_trim_search_negative_offset():
     trip = linear_trim(-5e-3)
-    low, high = offset.trim_search(lambda code: trip(code) > 0)
+    low, high = offset.trim_search(trip)
     assert (low, high) == (20, 21)
     assert offset.nearer_code({low: trip(low), high: trip(high)}) == 20
 
 
 def test_trim_search_ends_at_the_bank_limits():
-    assert offset.trim_search(lambda code: linear_trim(20e-3)(code) > 0) == (63, 63)
-    assert offset.trim_search(lambda code: linear_trim(-20e-3)(code) > 0) == (0, 1)
+    assert offset.trim_search(linear_trim(20e-3)) == (63, 63)
+    assert offset.trim_search(linear_trim(-20e-3)) == (0, 1)
 
 
 def test_nearer_code_in_both_orders():

@@ -66,3 +66,69 @@ def test_garbled_histogram_fails(garble):
 def test_garbled_codes_fail():
     with pytest.raises(trim.HistogramError):
         trim.histogram([512, 1024])
+
+
+# ----------------------------------------------------------------------------
+# Cases a tester meets
+# ----------------------------------------------------------------------------
+def one_bin(code):
+    counts = np.zeros(1024, dtype=int)
+    counts[code] = trim.SAMPLES
+    return counts
+
+
+@pytest.mark.parametrize("garble, words", [
+    (lambda counts: np.where(np.arange(1024) == 600, 1, counts), "257 conversions"),
+    (lambda counts: np.where(np.arange(1024) == 3, -1, counts) + np.where(np.arange(1024) == 4, 1, 0), "negative"),
+    (lambda counts: counts - np.where(np.arange(1024) == 512, 0.5, 0) + np.where(np.arange(1024) == 513, 0.5, 0),
+     "whole"),
+    (lambda counts: np.where(np.arange(1024) == 9, np.nan, counts), "finite"),
+    (lambda counts: counts.astype(str), "not numbers"),
+])
+def test_tester_histograms_refused_with_a_reason(garble, words):
+    with pytest.raises(trim.HistogramError, match=words):
+        trim.mean_code(garble(one_bin(512)))
+
+
+@pytest.mark.parametrize("codes", [[512, 1024], [512, -1], [512.5], [float("nan")], [], ["512"]])
+def test_codes_past_the_range_or_garbled_refused(codes):
+    with pytest.raises(trim.HistogramError):
+        trim.histogram(codes)
+
+
+def test_one_bin_histogram_of_a_noiseless_search_passes():
+    # one conversion a step, as dc_levels searches: every histogram has one bin
+    found, means = trim.search(converter(1.3), samples=trim.SAMPLES)
+    assert found == trim.search(lambda code: trim.histogram([converter(1.3)(code).argmax()]), samples=1)[0]
+    assert abs(means[found] - trim.TARGET) <= 0.5
+
+
+def test_stuck_converter_refused_across_the_search():
+    with pytest.raises(trim.StuckError, match="trim 0 and at trim 63"):
+        trim.search(lambda code: one_bin(700))
+    with pytest.raises(trim.StuckError, match="1023"):
+        trim.search(lambda code: one_bin(1023 if code < 20 else 512 - code // 8))
+    with pytest.raises(trim.StuckError, match="mean code is 0"):
+        trim.search(lambda code: one_bin(0 if code > 60 else 530 - code // 2))
+
+
+def test_stuck_is_never_judged_on_one_histogram():
+    assert trim.stuck({32: 512.0}) is None
+    assert trim.stuck({0: 520.0, 63: 505.0, 32: 512.0}) is None
+    assert trim.stuck({0: 512.0, 63: 512.0}) is not None
+
+
+def test_decision_shared_with_the_offset_bench():
+    # a zero input that reads low keeps the bit, in both searches
+    assert trim.keeps_bit(-0.5) and not trim.keeps_bit(0.5)
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("offset_bench", Path(__file__).parent.parent / "benches/offset.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    lsb = 2.4 / 1024
+    for offset_lsb in (-2.6, 1.7):
+        # trip point in volts: a positive one makes the code read low
+        found, _ = trim.search(converter(-offset_lsb))
+        low, high = bench.trim_search(lambda code: (offset_lsb - STEP_LSB * (code - trim.CENTRE)) * lsb)
+        assert abs(found - low) <= 2
