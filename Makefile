@@ -7,7 +7,7 @@ BUILD   := build
 LOGIC   := $(BUILD)/arolla_sar_top.so
 RTL     := rtl/arolla_sar_top.v rtl/arolla_sar.sv
 
-.PHONY: all logic array tables sim test pytest signoff clean layout layout_plot crossings
+.PHONY: all logic array tables sim test pytest signoff clean layout layout_plot crossings results plots
 
 all: logic
 
@@ -15,6 +15,10 @@ all: logic
 # vlnggen writes into the current folder and names the library after the .v top.
 # The deck's bracketed output list assumes code_vec ahead of ctl_vec.
 logic: $(LOGIC)
+	mkdir -p $(BUILD)/icarus
+	for bench in benches/logic/*_tb.sv; do \
+	  iverilog -g2012 -o $(BUILD)/icarus/$$(basename $$bench .sv).vvp $$bench $(RTL) || exit 1; \
+	done
 
 $(LOGIC): $(RTL)
 	mkdir -p $(BUILD)/logic
@@ -22,7 +26,7 @@ $(LOGIC): $(RTL)
 	  || { tail -20 vlnggen.log; exit 1; }
 	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*' $(BUILD)/logic/arolla_sar_top_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "code_vec ctl_vec " \
 	  || { echo "d_cosim port order changed; fix the bridge lists in cells/arolla_adc.spice"; exit 1; }
-	cp $(BUILD)/logic/arolla_sar_top.so $@
+	cp $(BUILD)/logic/arolla_sar_top.so $@.new && mv $@.new $@
 
 # generated netlist
 array:
@@ -73,6 +77,16 @@ layout:
 
 layout_plot: layout
 	$(PYTHON) layout/plot_array.py $(BUILD)/layout/arolla_cdac_array.gds doc/arolla_cdac_array.png
+
+# README results, datasheet characteristics and plots from a whole signoff run
+# LABEL names the run, e.g. LABEL="the clean-clone CI run at commit 7f4d3b8".
+RUNS ?= $(BUILD)/signoff
+
+results:
+	$(PYTHON) doc/tables.py --label "$(LABEL)" $(RUNS)/arolla $(RUNS)/cdac_array
+
+plots:
+	$(PYTHON) doc/plots.py $(RUNS)/arolla
 
 clean:
 	rm -rf $(BUILD)
