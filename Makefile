@@ -7,7 +7,7 @@ BUILD   := build
 LOGIC   := $(BUILD)/arolla_sar_top.so
 RTL     := rtl/arolla_sar_top.v rtl/arolla_sar.sv
 
-.PHONY: all logic array tables sim test pytest signoff clean layout layout_plot crossings results plots
+.PHONY: all logic array tables sim test pytest signoff clean layout layout_plot crossings results plots flow
 
 all: logic
 
@@ -87,6 +87,10 @@ results:
 
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)/arolla
+
+# SAR logic through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)

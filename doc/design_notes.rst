@@ -363,3 +363,87 @@ fs            switch_stress            2.472      at most 1.98  V     missed
 ============  =======================  =========  ============  ====  ======
 
 54 row figures, 6 missed, 0 failed.
+
+8 Model
+=======
+
+8.1 Parameters from block runs
+------------------------------
+
+The model (model/converter.py) takes every parameter from block runs at the corner that it models, made by
+arolla/blocks.py through the corner's header and netlist. The bit steps are top-plate steps driven through
+arolla_cdac_driver and the kit buffers onto the extracted array, in two conversions that switch opposite sides
+of every bit, so that the common mode falls as in a conversion and never takes a plate below ground. alpha is
+the sum of a side's steps over vref. The top-plate capacitance comes from an AC run with the plates driven in
+opposite phase and gives kT/C. The tracking error is the part of a -1.2 V sample left after tracking to +1.2 V.
+The comparator's trip points at 0.6 V and at 0.6(1 - alpha) V, and at trim codes 0 and 63, come from the offset
+bench's bisection at the corner's own supply and temperature. At tt the model bench printed alpha 0.9637, a
+top plate of 2.12 pF, a trim step of 0.43 mV and an SNDR of 60.1 dB, and at the other corners 59.8 to 60.3 dB
+(signoff sim, model bench, extracted array and schematic cells).
+
+8.2 Comparator noise estimate
+-----------------------------
+
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate. The comparator is biased with
+clkc low and xp and xn held at 0.2 V, halfway to the 0.4 V where the low-threshold latch PMOS starts to
+conduct, and .noise refers the pair's drain-current difference to the input. The density is integrated from
+2 kHz, the resolution of a 4096-sample record, to 1/(2 T_int), the noise bandwidth of an integrator over the
+integration time, which a transient gives as the time from clkc falling to xp reaching 0.4 V. At tt this gave
+2.0 ns and 0.064 LSB rms at 0.6 V, 1.8 ns and 0.065 LSB at 0.022 V, well under the plan's 0.25 LSB. The estimate
+leaves out the latch's own noise during regeneration, which the pair's gain divides down.
+
+8.3 Tracking error at the measurement floor
+-------------------------------------------
+
+The first tracking run clamped the fraction of the previous sample at zero. At tt the plates came within 50 uV
+of a 2.4 V step, slightly past the input, which is charge injection and the solver's tolerance rather than
+memory, and the clamp would have hidden a sign error in the run. The fraction is now kept with its sign
+(-2e-5 at tt) and bounded by -0.01 and 0.5.
+
+8.4 Model against transistors
+-----------------------------
+
+At tt the model, noise off, gave the transistor codes of the 16 levels except three, each one code apart
+(dc_levels, extracted array, model_gap_lsb = 1). Two disagree by opposite signs, at the ends of the range, which
+fits an error of about 0.1 LSB in gain and offset together. With 16 levels spread over the codes, a model within
+0.15 LSB of the transistors still differs by one code where a level falls that close to a transition, so a gap
+of one is expected and a gap of two would show a real difference.
+
+8.5 Planted fault for the model
+-------------------------------
+
+The fault first suggested for the sndr row, a bit's pull-up source on vdda, cannot be drawn as a slip inside
+arolla_cdac_driver, whose only positive supply is vref, which also biases its n-well. The planted slip is the
+P-side inverter of bus bit 5 (20 units, E = 0) taking its gate from dp6, a copied line. The weights run then
+shows 60 units on bit 6 and none on bit 5 of the P side, and the model's SNDR falls from 60.1 to 27.3 dB at tt
+(tests/faults/driver_bit5_gate_on_bit6.patch, model bench).
+
+9 Logic
+=======
+
+9.1 Unpacked weight parameter
+-----------------------------
+
+The SAR logic declared its code weights as an unpacked array parameter. Icarus 13 stops with "unpacked array
+parameters are not supported yet" and Yosys's read_verilog gives a syntax error, so neither the reset test nor
+the flow could read the RTL. The weights are now a case function, which Icarus, Yosys (read_slang and
+read_verilog -sv) and Verilator all read. A Yosys equivalence check of the old file against the new one passed,
+and every code of the self-checking bench was identical before and after.
+
+9.2 What the self-checking bench does not see
+---------------------------------------------
+
+The bench's comparator never drives cmp_p and cmp_n high together, which the NOR latch cannot produce, so a
+decision formed from cmp_p alone passes it. Twelve other slips tried on a copy of the RTL (a wrong weight, dp and
+dn swapped, the bit order reversed, samp two cycles long, valid on the first conversion after reset, no clip at
+1023, comparisons one cycle late and others) each failed between 4 and 269,831 checks.
+
+9.3 Corner reports, clock tree and the comparator clock gate
+------------------------------------------------------------
+
+The first corner report called report_worst_slack -corner, which the OpenROAD build here refuses (STA-0562),
+because its timer works in scenes. flow/report.tcl now runs report_checks -scenes for each corner. The stock
+clock tree used clkbuf_16 buffers for 49 registers, and the logic drew 144 uW at tt. With CTS_BUF_LIST limited to
+clkbuf_4 and clkbuf_8 it draws 122 uW, and slack improved slightly. With clkc held only by a pin-to-pin delay
+from clk, the compare register's path into the clkc gate went unchecked and the timer warned of an output with no
+output delay. A falling-edge output delay of zero on clkc now holds that path to the high half cycle.

@@ -112,7 +112,8 @@ The findings are listed in the table below.
      - The latch is cleared at the falling edge that starts each evaluation, never at the register edge, so cmp
        holds its decision for the whole high half. The flow will constrain samp, clkc, dp and dn to the
        half-cycle budgets and cmp by its latest decision and earliest change relative to clkc.
-     - comparator bench row comparator_hold at every corner; flow constraints not built yet (pending)
+     - comparator bench row comparator_hold at every corner; flow/arolla_sar.sdc with flow_setup_slack and
+       flow_hold_slack; a conversion at ss_hot with the routed clock-to-output delay (design notes, 9.4)
    * - X2
      - serious
      - The trim direction was undefined. A chip reading 515 at trim 32 searched in the wrong direction on the
