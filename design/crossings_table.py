@@ -14,11 +14,13 @@ Exits 1 when a run crashed or a row was not measured.
 import argparse
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from arolla import configuration  # noqa: E402
 
 MEASURED = re.compile(r"row (?P<name>[\w.+-]+), (?P<status>met|missed|measured)(?: on the \w+)?: "
                       r"(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>\S+)(?:; .*)?")
@@ -46,16 +48,7 @@ class Entry:
 # ----------------------------------------------------------------------------
 def load_config(path, root=None):
     """Corners and rows of a configuration, its includes' first; includes are relative to root."""
-    root = root or ROOT
-    with open(path, "rb") as stream:
-        config = tomllib.load(stream)
-    corners, rows = [], []
-    includes = config.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        inner_corners, inner_rows = load_config(Path(root) / include, root)
-        corners += inner_corners
-        rows += inner_rows
-    return corners + config.get("corner", []), rows + config.get("spec", [])
+    return configuration.load_config(path, root or ROOT)
 
 
 def limit_text(row):

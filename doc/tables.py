@@ -18,11 +18,13 @@ import math
 import re
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from arolla import configuration  # noqa: E402
 
 SOURCES = {
     "cells":  "schematic cells, extracted array",
@@ -114,18 +116,10 @@ class Row:
 # ----------------------------------------------------------------------------
 def load_config(path, root):
     """Corners and rows of a configuration, its includes' first."""
-    path = Path(path)
-    if not path.is_file():
-        raise TablesError(f"no configuration {path}")
-    with open(path, "rb") as stream:
-        config = tomllib.load(stream)
-    corners, rows = [], []
-    includes = config.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        inner_corners, inner_rows = load_config(Path(root) / include, root)
-        corners += inner_corners
-        rows += inner_rows
-    return corners + config.get("corner", []), rows + config.get("spec", [])
+    try:
+        return configuration.load_config(path, root)
+    except FileNotFoundError as error:
+        raise TablesError(str(error)) from None
 
 
 def read_pending(path):

@@ -53,6 +53,18 @@ reference source's current.
 | vdda, vssa | supply | 1.62 to 1.98 V; switches, comparator, trim bank |
 | vddd, vssd | supply | as vdda; logic and the kit buffers at its boundary |
 
+The macro's views and their state are listed in the table below.
+
+| View | Where | State |
+|---|---|---|
+| SPICE schematics | cells/ | every leaf cell, hand-written, with estimated wire loads; simulated at every corner |
+| extracted array | build/, from signoff/cdac_array.toml | capacitance-only extraction of the drawn array, simulated in every transistor bench |
+| GDS script | layout/arolla_cdac_array.py | the capacitor array only, DRC clean and LVS matched; the other cells are not drawn |
+| SystemVerilog | rtl/ | SAR logic, run in ngspice through d_cosim, in Icarus by its testbenches, and read by Yosys |
+| flow | flow/ | the logic placed and routed alone by the stock OpenROAD flow on sky130hd, not yet in a macro layout |
+| model | model/ | conversion model with parameters from block runs at each corner, and the production trim procedure |
+| datasheet | doc/datasheet.rst | characteristics written from the CI run by doc/tables.py, plots by doc/plots.py |
+
 ## 2 Results
 
 The table below gives the figures of one run of .ci/run on a clean clone at commit 7f4d3b8, that is `signoff
@@ -86,10 +98,10 @@ and parts are listed in signoff/pending.
 ## 3 Commands
 
 The sign-off command `signoff` is a tool that this project needs on the machine, with ngspice 45 (with
-d_cosim and vlnggen), Verilator, g++, make, Magic, netgen, KLayout, Python 3 with the packages of
-requirements.txt (numpy, scipy, pytest, gdstk, matplotlib) and the sky130A kit under $PDK_ROOT. Only a run whose
-last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+d_cosim and vlnggen), Verilator, Icarus Verilog, g++, make, Magic, netgen, KLayout, OpenROAD-flow-scripts under
+$FLOW_HOME (with OpenROAD and Yosys), Python 3 with the packages of requirements.txt (numpy, scipy, pytest,
+gdstk, matplotlib) and the sky130A kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -97,6 +109,10 @@ signoff/pending.
 | `make test` | runs the unit tests (pytest) and `signoff run` on every configuration in signoff/ |
 | `make layout` | writes build/layout/arolla_cdac_array.gds from layout/arolla_cdac_array.py |
 | `make layout_plot` | redraws doc/arolla_cdac_array.png from that GDS |
+| `make logic` | builds the d_cosim library of the SAR logic with Verilator and compiles its testbenches with Icarus |
+| `make flow` | takes the SAR logic through the stock OpenROAD flow into build/flow |
+| `make results LABEL="..."` | writes the results table of this README and doc/characteristics.rst from the `signoff run` folders in $(RUNS) (default build/signoff), naming the run as LABEL |
+| `make plots` | redraws doc/transfer_error.png and doc/model_spectrum.png from the same run |
 | `make crossings` | runs the comparator, dac and tracking benches once at the six crossings of signoff/crossings/arolla_crossings.toml, outside CI, and writes build/crossings/table.rst |
 
 .ci/run installs the packages that it uses, runs `make test`, prints signoff/pending and its wall time.
@@ -108,10 +124,11 @@ signoff/pending.
 | cells/ | leaf cells and the macro's top level (SPICE) |
 | layout/ | the array's gdstk script and its plot |
 | rtl/ | SAR sequencer and its d_cosim wrapper (SystemVerilog) |
-| benches/ | ngspice decks and command benches |
-| arolla/ | measurements that the benches print (Python) |
-| model/ | production trim search (Python) |
+| flow/ | OpenROAD flow configuration, SDC and scripts of the SAR logic |
+| benches/ | ngspice decks, command benches, and the logic's testbenches (benches/logic/) |
+| arolla/ | measurements that the benches print and the model's block runs (Python) |
+| model/ | conversion model, tone analysis and production trim procedure (Python) |
 | design/ | sizing tables, their generators, and the array netlist generator |
 | signoff/ | configurations (the macro, the drawn array, and the crossings outside CI), the copy of the locked limits, and the pending list |
 | tests/ | unit tests and planted faults |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review, design notes, the generated characteristics table and plots, and their scripts (tables.py, plots.py) |
