@@ -61,8 +61,8 @@ def main():
     print(f"alpha = {parameters.alpha:.5f}")
     for side in ("p", "n"):
         steps = getattr(parameters, f"step_{side}")
-        for bit, (step, units) in enumerate(zip(steps, converter.UNITS)):
-            print(f"weight_{side}{converter.STEPS - 1 - bit} = {step / lsb / parameters.alpha:.4f}")
+        for index, step in enumerate(steps):
+            print(f"weight_{side}{converter.STEPS - 1 - index} = {step / lsb / parameters.alpha:.4f}")
     print(f"offset_060_mv = {parameters.offset_high * 1e3:.4f}")
     print(f"offset_low_mv = {parameters.offset_low * 1e3:.4f}")
     print(f"trim_step_mv = {parameters.trim_step * 1e3:.4f}")
