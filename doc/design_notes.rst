@@ -447,3 +447,13 @@ clock tree used clkbuf_16 buffers for 49 registers, and the logic drew 144 uW at
 clkbuf_4 and clkbuf_8 it draws 122 uW, and slack improved slightly. With clkc held only by a pin-to-pin delay
 from clk, the compare register's path into the clkc gate went unchecked and the timer warned of an output with no
 output delay. A falling-edge output delay of zero on clkc now holds that path to the high half cycle.
+
+9.4 Slow-corner conversion with the routed logic's delay
+--------------------------------------------------------
+
+The routed logic's worst clock-to-output delay at the slow corner is 2.064 ns (dn[0], flow bench), against
+the 0.4 ns that cells/arolla_adc.spice gives the d_cosim outputs. The convert bench was run at ss_hot twice
+outside CI, once as committed and once on a copy whose d_cosim delay was 2.064 ns on every output, clkc
+included (signoff sim, schematic cells, extracted array). Both gave the same 16 codes, 38 to 987, and 0.6 LSB of
+endpoint error. The residue still moving before each comparison grew from 0.019 to 0.030 LSB against 0.25 LSB,
+because the bottom plates start later in the high half cycle.

@@ -1,0 +1,195 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  arolla-sar 10-bit SAR ADC macro datasheet
+.. ---------------------------------------------------------------------------
+
+=====================================================
+arolla-sar: 10-bit, 2 MS/s trimmed SAR ADC for SKY130
+=====================================================
+
+1 Description
+=============
+
+arolla-sar is a fully differential 10-bit successive-approximation ADC hard macro in SKY130 (sky130A, 1.8 V
+devices). It converts at 2 MS/s from a 28 MHz clock and serves the on-die supply-droop and thermal telemetry
+of a power manager. A conversion takes 14 clock cycles: three of tracking and eleven comparisons.
+
+The converter uses a generalized non-binary search on a monotonic-switching capacitive DAC. Each side has 512
+cap_mim_m3_1 units of 1.2 by 1.2 um, grouped into ten bits of J = (210, 147, 76, 40, 20, 8, 6, 3, 1, 1) units.
+Every unit is switched, so eleven comparisons resolve ten bits, and the redundancy E = (93, 9, 4, 0, 0, 4, 0,
+0, 1, 0) LSB absorbs decision errors in the early steps. The output code is
+
+    dout = clip(sum of D(i) W(i) for i = 0 to 10, 0, 1023),  W(i) = 2 J(i+1) for i < 10,  W(10) = 1.
+
+The blocks are a bootstrapped sampling switch on each side, the capacitor array with one inverter driver per
+bit and side between vref and vssa, a StrongARM comparator with a low-threshold PMOS input pair and a NOR SR
+latch, a 6-bit capacitive offset trim on the comparator's integration nodes, 20 pF of reference decoupling,
+and the SAR logic. The block diagram is shown below.
+
+::
+
+   vinp --[bootstrap]--+-- top_p --+                                 trim[5:0]
+                       |  CDAC     |                                     |
+   vinn --[bootstrap]--+-- top_n --+--> StrongARM comparator <-- trim bank (xp, xn)
+                       |  2 x 512  |            | cmp_p, cmp_n
+               bp[9:0], bn[9:0]    |            v
+                       ^             SAR logic (arolla_sar) <-- clk, rst_n
+             bottom-plate drivers          |-- samp, clkc, dp[9:0], dn[9:0]
+             (vref, vssa)                  '-- dout[9:0], valid
+   vref 1.2 V --- 20 pF decoupling --- driver supply
+
+The design has no amplifier in a feedback loop and no self-biased block. The comparator is clocked and resets
+every cycle, the drivers are inverters and the reference is supplied from outside, so no stability or start-up
+figure applies.
+
+2 Pins
+======
+
+The macro's pins are listed in the table below.
+
+=============  =========  ===========================================================================
+Pin            Direction  Function
+=============  =========  ===========================================================================
+vinp, vinn     input      differential input, 0 to 1.2 V each about 0.6 V; full scale +-1.2 alpha V
+vref           input      1.2 V reference, decoupled inside the macro
+clk            input      28 MHz clock, 14 cycles a conversion
+rst_n          input      synchronous reset, active low, at least two cycles
+trim[5:0]      input      static comparator offset trim, offset binary, 32 at the centre
+dout[9:0]      output     output code, 0 to 1023
+valid          output     high for one cycle at the end of every conversion
+vdda, vssa     supply     analog supply, 1.62 to 1.98 V: switches, comparator, trim bank
+vddd, vssd     supply     logic supply, as vdda: SAR logic and the kit buffers at its boundary
+=============  =========  ===========================================================================
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions below. Every figure of section 4 was simulated at the corners named
+in it.
+
+======================  ================================  =====================================
+Parameter               Range                             Corners simulated
+======================  ================================  =====================================
+Supply vdda, vddd       1.62 to 1.98 V                    1.62 V (ss), 1.8 V (tt), 1.98 V (ff)
+Temperature             0 to 105 C                        0 and 105 C (ss), 27 C (tt), 105 C (ff)
+Process                 ss, tt, ff                        ss with high passives, ff with low
+Reference vref          1.2 V through 50 ohm              1.2 V at every corner
+Clock                   28 MHz, 1 ns edges                28 MHz
+Source impedance        1 kohm a side                     1 kohm
+======================  ================================  =====================================
+
+With an input of x nominal LSB (1 LSB = 2.4 V / 1024 = 2.34 mV differential), the ideal code is
+ceil(x / alpha) + 512, where alpha is the array's share of the top-plate capacitance (0.96 to 0.975). A zero
+input therefore sits on the transition from 512 to 513, and the real full scale is +-1.2 alpha V. Endpoint
+gain correction removes alpha from the static figures.
+
+4 Electrical characteristics
+============================
+
+.. include:: characteristics.rst
+
+The figures come from three kinds of run. Transistor figures come from ngspice on the schematic cells with
+estimated wire loads and the extracted capacitor array. Model figures come from model/converter.py with its
+parameters taken from block runs at the same corner. Logic figures come from the RTL in Icarus and from the
+routed netlist of the stock OpenROAD flow. The comparator noise inside the model is an estimate from .noise on
+the comparator held in its integration phase, integrated over the bandwidth 1/(2 T_int) that the integration
+time sets, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The transfer error of the 16 DC levels after the trim search is plotted below for every corner (dc_levels
+bench, extracted array, schematic cells).
+
+.. image:: transfer_error.png
+   :width: 80%
+
+The model's output spectrum at the corner with the lowest SNDR is plotted below (model bench, 4096 samples,
+no window).
+
+.. image:: model_spectrum.png
+   :width: 80%
+
+5 Conversion timing
+===================
+
+A conversion takes 14 cycles of 35.7 ns. samp is high for cycles 0 to 2, and its fall at the rising edge that
+starts cycle 3 is the sampling instant. Comparison k fires on the falling edge of cycle 2 + k, and the rising
+edge after it registers D(k - 1) and switches bit 10 - k on the side that was higher. At the rising edge that
+ends cycle 13, D(10) is registered, dout is updated, valid pulses for one cycle and samp rises for the next
+conversion. The sequence is drawn below.
+
+::
+
+   cycle    |  0  |  1  |  2  |  3  |  4  | ... | 12  | 13  |  0  |
+   clk      _/~~\__/~~\__/~~\__/~~\__/~~\__ ... _/~~\__/~~\__/~~\__
+   samp     _/~~~~~~~~~~~~~~~~~\________________________________/~~~
+   clkc     ~~~~~~~~~~~~~~~~~~~~~~~~\__/~~\__ ... __/~~\__/~~~~~~~~~
+   dp, dn   0000000000000000000000000000| bit 9 | ... | bit 0 |0000
+   valid    ____________________________________________________/~~\_
+   dout     ====================== previous code =============X new
+
+Each half cycle has a budget. In the high half the logic and kit buffers take at most 4 ns and the bottom
+plates settle to 0.25 LSB within 8 ns (rows dac_settle and convert_settling). In the low half the comparator's
+clock path, its decision (at most 8 ns for 0.5 LSB) and the path back to the logic take at most 14 ns. The
+comparator clears its latch when clkc falls, so an undecided comparison reads 0, and it holds its decision for
+at least 10 ns after clkc rises (row comparator_hold). After reset, valid stays low for the first conversion.
+
+6 Production trim
+=================
+
+The comparator's offset is trimmed once on the tester, at 27 C and 1.8 V, by the procedure in model/trim.py.
+A higher trim code lowers the comparator's trip point and raises dout. The tester runs it as follows.
+
+1. Tie vinp and vinn together at 0.6 V through the source impedance.
+2. At trim codes 0 and 63, collect 256 conversions each and form the histogram of 1024 code counts. A histogram
+   of the wrong total, with negative or fractional counts, codes past 1023 or unreadable values is refused.
+3. Refuse the part if the mean code is the same at trims 0 and 63, or if any mean is 0 or 1023, because its
+   code does not follow the trim.
+4. Binary search from the MSB: set the next bit, collect 256 conversions, and keep the bit if the mean code is
+   at most 512.5.
+5. Compare the mean of the code found with that of the next code up, and keep the one nearer 512.5.
+6. Program the code on trim[5:0].
+
+A step of the search takes 256 conversions, 128 us at 2 MS/s, so the search takes about 1.2 ms with both ends.
+The model bench runs the same procedure on the model at every corner, with noise on, over 30 seeded comparator
+offsets of 3.5 mV sigma, and prints the trip point left at the common mode of the last comparisons as
+model.trimmed_residual_mv. The offset bench holds the trimmed offset of the transistors over supply and
+temperature (row offset_trimmed), with its search decisions made by the same decision function.
+
+7 Power
+=======
+
+Analog and reference power is the supply current of vdda times its voltage plus vref times the reference
+source's current, averaged over the 16 DC-level conversions of the convert bench at tt, 1.8 V and 27 C (row
+power). The logic power is the routed logic's power at the typical corner from the flow (row power_logic).
+The kit buffers at the logic boundary draw from vddd and are reported apart by the convert bench as
+convert.logic_boundary_uw.
+
+8 Layout
+========
+
+The capacitor array is drawn by layout/arolla_cdac_array.py, a gdstk script: 34 by 34 positions of 3.0 by
+2.7 um, a ring of dummy units, and a p+ substrate tap ring tied to vssa. The P side fills the upper half and
+the N side its mirror image, with each bit's units placed symmetrically about the centre of its half. Bottom
+plates are routed on met2 and met1, and each side's top plates on met4 straps and a spine. The array passes
+DRC in KLayout and Magic and LVS in netgen (signoff/cdac_array.toml) and occupies 9,975 um2. It is plotted
+below.
+
+.. image:: arolla_cdac_array.png
+   :width: 70%
+
+9 Not characterised
+===================
+
+The following are not characterised or not drawn.
+
+- Only the capacitor array is drawn. The switches, drivers, comparator, trim bank and decoupling are
+  simulated from their schematics with estimated wire loads, and the SAR logic is placed and routed on its own
+  by the stock flow, not in a macro layout.
+- The bootstrap switch's helper devices see up to 2.48 V between two terminals at ff_hot for under 1 ns at each
+  sampling edge, above the 1.98 V row (switch_stress, open). Their long-term reliability is not characterised.
+- Comparator noise is an estimate from .noise, not a periodic noise analysis. Flicker noise below the record's
+  resolution (2 kHz) is counted as offset.
+- Dynamic figures other than the model's SNDR, SFDR and ENOB (for example the transistor-level spectrum,
+  aperture jitter and the input bandwidth) are not simulated.
+- Full linearity (INL and DNL over all 1024 codes) is not simulated at transistor level. The model covers it
+  at every corner with the measured weights.
+- Mismatch of the capacitor array is not sampled. The kit's MIM mismatch (0.47% over the square root of the
+  area in um2) gives about 0.3% a unit.
