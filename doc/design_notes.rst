@@ -85,6 +85,12 @@ clean clone at commit 7f4d3b8 (extracted array), the benches took about 6,300 co
 39 s mean), dc_levels 2,030 (529 s at the slowest corner), convert 365, comparator, dac and tracking 220. The
 faults check added 237 s, the array's own configuration 15 s, and .ci/run printed a wall time of 1,071 s.
 
+With the model, the logic and the flow added, .ci/run on a clean clone at commit 0ab8cb6 printed a wall time of
+968 s. The benches took about 5,800 core-seconds: offset 3,540, dc_levels 1,555 (407 s at the slowest corner,
+its search now taking trims 0 and 63 and its model runs included), convert 247, model 125 (32 s at the slowest
+corner), flow 97, comparator, dac and tracking 221, logic 3. The faults check took 191 s for its three planted
+faults of the macro and 5 s for the array's.
+
 2 Bottom-plate drivers
 ======================
 

@@ -67,33 +67,50 @@ The macro's views and their state are listed in the table below.
 
 ## 2 Results
 
-The table below gives the figures of one run of .ci/run on a clean clone at commit 7f4d3b8, that is `signoff
-run` on signoff/arolla.toml and signoff/cdac_array.toml, whose verdicts were SIGNOFF OPEN and SIGNOFF PASS. The
-array is the extracted layout (capacitance only) in every figure. Every other cell is its schematic with
-estimated wire loads. The worst corner is named.
+<!-- results table: written by doc/tables.py -->
+The table below gives the worst figure of each row in the clean-clone CI run at commit 0ab8cb6, in which
+`signoff run` judged signoff/arolla.toml (SIGNOFF OPEN) and signoff/cdac_array.toml (SIGNOFF PASS). The capacitor
+array is its extracted layout (capacitance only) in every transistor bench, and every other cell is its schematic
+with estimated wire loads. The model, logic and flow rows come from their own benches. Conditions, the spread over
+the corners and the reasons for open rows are in the datasheet's electrical characteristics
+(doc/characteristics.rst).
 
-| Figure | Limit | Result | Corner | Bench |
+| Parameter | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| 16 DC levels, trim at 32, endpoint error | 2 LSB | 0.67 LSB | tt | convert |
-| 16 DC levels after the trim search | 2 LSB | 1 LSB (0.6 to 1) | ss_cold | dc_levels |
-| analog and reference power at 2 MS/s | 60 uW | 16.5 uW (reference 4.2 uW) | tt | convert |
-| logic boundary buffers (vddd), reported | none | 3.8 uW | tt | convert |
-| trimmed comparator offset, 30 samples, 1.62 to 1.98 V, 0 to 105 C | 3.5 mV | 2.55 mV | ss_cold | offset |
-| untrimmed offset sigma, 30 samples | none | 3.46 mV | tt | offset |
-| sampled error of a full-scale step | 0.5 LSB | 0.067 LSB | ss_cold | tracking |
-| held-plate droop over 11 cycles | 0.25 LSB | 0.012 LSB | ff_hot | tracking |
-| bootstrap terminal voltage, edges included | 1.98 V | 2.48 V (missed, open) | ff_hot | tracking |
-| comparator decision, 0.5 LSB at 0.6 V / 0.04 V | 8 ns | 7.43 ns / 6.33 ns | ss_cold / ss_hot | comparator |
-| comparator hold after the register edge | 10 ns | 18.1 ns | ff_hot | comparator |
-| bottom-plate settling to 0.25 LSB | 8 ns | 4.84 ns | ss_hot | dac |
-| array share of the top-plate capacitance | at least 0.93 | 0.961 | ff_hot | offset |
-| largest bit weight error of the drawn array | 0.5 LSB | 0.10 LSB | ff_hot | cdac_weights |
-| drawn array: DRC (KLayout, Magic), LVS | clean, match | clean, match; 9,975 um2 | | cdac_array |
-| model SNDR, model agreement, logic bench and flow | | not built yet | | |
+| 16 DC levels at trim 32, endpoint error | at most 2 | 0.6667 LSB | tt | met |
+| 16 DC levels after trim, endpoint error | at most 2 | 1 LSB | ss_cold | met |
+| SNDR | at least 56 | 59.78 dB | ff_hot | met |
+| SNDR, stretch | at least 58 (stretch) | 59.78 dB | ff_hot | met (stretch) |
+| Model against transistors, 16 DC levels | at most 1 | 1 LSB | tt | met |
+| Comparator offset after trim | at most 3.5 | 2.547 mV | ss_cold sample 25 | met |
+| Comparator offset before trim, sigma | no limit (stretch) | 3.527 mV | ss_cold, sigma of 30 samples | measured (stretch) |
+| Sampled error of a full-scale step | at most 0.5 | 0.06681 LSB | ss_cold | met |
+| Held-plate droop over 11 cycles | at most 0.25 | 0.0118 LSB | ff_hot | met |
+| Bootstrap device terminal voltage | at most 1.98 | 2.482 V | ff_hot | missed, open |
+| Comparator decision, 0.5 LSB at 0.6 V | at most 8 | 7.428 ns | ss_cold | met |
+| Comparator decision, 0.5 LSB at 0.04 V | at most 8 | 6.326 ns | ss_hot | met |
+| Comparator output hold after clkc rises | at least 10 | 18.11 ns | ff_hot | met |
+| Undecided comparisons read as last decision | at most 0 | 0 | tt | met |
+| Wrong 0.5 LSB decisions | at most 0 | 0 | tt | met |
+| Bottom-plate settling to 0.25 LSB | at most 8 | 4.84 ns | ss_hot | met |
+| Top-plate residue before each comparison | at most 0.25 | 0.009707 LSB | tt | met |
+| Array share of top-plate capacitance | at least 0.93 | 0.9612 | ff_hot | met |
+| Bit weight error of the drawn array | at most 0.5 | 0.1045 LSB | ff_hot | met |
+| Drawn array, DRC (KLayout, Magic) and LVS (netgen) | zero errors, match | DRC clean, LVS match, 9,975 um2 |  | met |
+| Analog and reference power | at most 60 | 16.49 uW | tt | met |
+| Analog and reference power, stretch | at most 40 (stretch) | 16.49 uW | tt | met (stretch) |
+| Logic power | no limit (stretch) | 122.4 uW | tt | measured (stretch) |
+| Logic self-checking bench, failed checks | at most 0 | 0 | tt | met |
+| Unknown outputs after reset | at most 0 | 0 | tt | met |
+| Routing violations | at most 0 | 0 | tt | met |
+| Setup slack | at least 0 | 0.77 ns | tt | met |
+| Hold slack | at least 0 | 0.268 ns | tt | met |
+<!-- end of results table -->
 
-The convert bench printed the codes 35, 98, 162, 226, 290, 353, 417, 481, 545, 608, 672, 736, 799, 863, 927
-and 990 for the 16 levels at tt, which puts alpha near 0.966. The run took 1,071 s on 8 cores. The open rows
-and parts are listed in signoff/pending.
+In the same run the convert bench printed the codes 35, 98, 162, 226, 290, 353, 417, 481, 545, 608, 672, 736,
+799, 863, 927 and 990 for the 16 levels at tt, and the faults check caught all four planted faults (the swapped
+driver bits, the driver's bit 5 on bit 6's gate line, the logic's weight W(9) and the array's shorted strap).
+.ci/run printed a wall time of 968 s on 8 cores. The open rows are listed in signoff/pending.
 
 ## 3 Commands
 
