@@ -150,7 +150,8 @@ A higher trim code lowers the comparator's trip point and raises dout. The teste
 A step of the search takes 256 conversions, 128 us at 2 MS/s, so the search takes about 1.2 ms with both ends.
 The model bench runs the same procedure on the model at every corner, with noise on, over 30 seeded comparator
 offsets of 3.5 mV sigma, and prints the trip point left at the common mode of the last comparisons as
-model.trimmed_residual_mv. The offset bench holds the trimmed offset of the transistors over supply and
+model.trimmed_residual_mv, 0.19 to 0.28 mV over the four corners in the clean-clone CI run at commit 0ab8cb6
+(model). The offset bench holds the trimmed offset of the transistors over supply and
 temperature (row offset_trimmed), with its search decisions made by the same decision function.
 
 7 Power
@@ -158,7 +159,10 @@ temperature (row offset_trimmed), with its search decisions made by the same dec
 
 Analog and reference power is the supply current of vdda times its voltage plus vref times the reference
 source's current, averaged over the 16 DC-level conversions of the convert bench at tt, 1.8 V and 27 C (row
-power). The logic power is the routed logic's power at the typical corner from the flow (row power_logic).
+power). The logic power is the routed logic's power at the typical corner from the flow (row power_logic), with every
+net switching 0.1 times a clock cycle. In the clean-clone CI run at commit 0ab8cb6 it was 122 uW (routed
+netlist) against 16.5 uW of analog and reference power (schematic cells, extracted array), so the logic's clock
+tree and registers dominate the macro's total.
 The kit buffers at the logic boundary draw from vddd and are reported apart by the convert bench as
 convert.logic_boundary_uw.
 
