@@ -13,7 +13,6 @@ The model then converts the same 16 levels at the same trim, noise off, with its
 from this corner's block runs, and model_gap_lsb is the largest difference of the two codes.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -96,10 +95,9 @@ class Run:
 
 
 def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-    path, control = deck(header, netlist, folder, {"nzero": SEARCH_CONVERSIONS, "trim": trim.CENTRE})
+    corner = blocks.Corner.from_environment()
+    folder, vdd, vref = corner.folder, corner.vdd, corner.vref
+    path, control = deck(corner.header, corner.netlist, folder, {"nzero": SEARCH_CONVERSIONS, "trim": trim.CENTRE})
     searched = {}
 
     with Session(path, folder / "levels.log") as session:
@@ -140,7 +138,7 @@ def main():
     print(f"dac_settling_lsb = {found['dac_settling_lsb']:.4g}")
 
     # the model on the same levels and trim, noise off
-    values, _ = blocks.model_parameters(blocks.Corner.from_environment(), trim=code, trim_ends=False, noise=False)
+    values, _ = blocks.model_parameters(corner, trim=code, trim_ends=False, noise=False)
     modelled = converter.convert(dc_levels_v(), converter.Parameters.from_dict(values), code)
     for index, value in enumerate(modelled):
         print(f"model_code_{index:02d} = {value}")

@@ -41,8 +41,8 @@ def trimmed(parameters, rng):
     def measure(code):
         return trim.histogram(converter.convert(zero, parameters, code, rng))
 
-    code, means = trim.search(measure)
-    return code, float(parameters.offset(parameters.common_mode_low, code)), means
+    code, _ = trim.search(measure)
+    return code, float(parameters.offset(parameters.common_mode_low, code))
 
 
 def main():
@@ -81,7 +81,7 @@ def main():
     for draw in draws:
         device = replace(parameters, offset_high=parameters.offset_high + draw,
                          offset_low=parameters.offset_low + draw)
-        code, residual, _ = trimmed(device, rng)
+        code, residual = trimmed(device, rng)
         codes.append(code)
         residuals.append(residual)
     print(f"trim_codes_least = {min(codes)}")
@@ -89,7 +89,7 @@ def main():
     print(f"trimmed_residual_mv = {max(abs(value) for value in residuals) * 1e3:.4f}")
 
     # coherent tone at -1 dB of this corner's full scale, the device without mismatch trimmed
-    code, residual, _ = trimmed(parameters, rng)
+    code, _ = trimmed(parameters, rng)
     cycles = spectrum.coherent_bin(SAMPLES, RATE, TONE)
     amplitude = parameters.full_scale() * 10 ** (LEVEL_DB / 20)
     codes = converter.convert(spectrum.tone(SAMPLES, cycles, amplitude), parameters, code, rng)

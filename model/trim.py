@@ -20,17 +20,22 @@ class StuckError(HistogramError):
     """The converter's zero-input code does not follow the trim pins."""
 
 
+def whole_numbers(values, what):
+    """Refuses values that are not finite whole numbers, naming them as what."""
+    if not (np.issubdtype(values.dtype, np.integer) or np.issubdtype(values.dtype, np.floating)):
+        raise HistogramError(f"{what}s of type {values.dtype} are not numbers")
+    if not np.all(np.isfinite(values)):
+        raise HistogramError(f"a {what} is not a finite number")
+    if not np.all(np.mod(values, 1) == 0):
+        raise HistogramError(f"a {what} is not a whole number")
+
+
 def mean_code(histogram, samples=SAMPLES):
     """Mean code of a histogram given as 1024 counts. Refuses anything else."""
     counts = np.asarray(histogram)
     if counts.shape != (CODES,):
         raise HistogramError(f"a histogram has {CODES} bins, this one has shape {counts.shape}")
-    if not (np.issubdtype(counts.dtype, np.integer) or np.issubdtype(counts.dtype, np.floating)):
-        raise HistogramError(f"counts of type {counts.dtype} are not numbers")
-    if not np.all(np.isfinite(counts)):
-        raise HistogramError("a count is not a finite number")
-    if not np.all(np.mod(counts, 1) == 0):
-        raise HistogramError("a count is not a whole number")
+    whole_numbers(counts, "count")
     if np.any(counts < 0):
         raise HistogramError("a count is negative")
     if counts.sum() != samples:
@@ -43,12 +48,7 @@ def histogram(codes):
     values = np.asarray(codes)
     if values.ndim != 1 or values.size == 0:
         raise HistogramError("codes must be a non-empty list")
-    if not (np.issubdtype(values.dtype, np.integer) or np.issubdtype(values.dtype, np.floating)):
-        raise HistogramError(f"codes of type {values.dtype} are not numbers")
-    if not np.all(np.isfinite(values)):
-        raise HistogramError("a code is not a finite number")
-    if np.any(np.mod(values, 1) != 0):
-        raise HistogramError("a code is not a whole number")
+    whole_numbers(values, "code")
     if np.any(values < 0) or np.any(values >= CODES):
         raise HistogramError(f"a code lies outside 0 to {CODES - 1}")
     return np.bincount(values.astype(int), minlength=CODES)
