@@ -142,10 +142,15 @@ A higher trim code lowers the comparator's trip point and raises dout. The teste
    of the wrong total, with negative or fractional counts, codes past 1023 or unreadable values is refused.
 3. Refuse the part if the mean code is the same at trims 0 and 63, or if any mean is 0 or 1023, because its
    code does not follow the trim.
-4. Binary search from the MSB: set the next bit, collect 256 conversions, and keep the bit if the mean code is
+4. Refuse the part if the mean code at trim 0 is above 512.5 or the mean code at trim 63 is below 512.5,
+   because its offset lies beyond the trim's range. Such a part would end at code 0 or 63 with part of its
+   offset left, however close to 512.5 it ends, and because the trim's strength moves with supply and
+   temperature (row trim_drift), the offset left at the trim condition grows at the other conditions by that
+   drift times the whole offset.
+5. Binary search from the MSB: set the next bit, collect 256 conversions, and keep the bit if the mean code is
    at most 512.5.
-5. Compare the mean of the code found with that of the next code up, and keep the one nearer 512.5.
-6. Program the code on trim[5:0].
+6. Compare the mean of the code found with that of the next code up, and keep the one nearer 512.5.
+7. Program the code on trim[5:0].
 
 A step of the search takes 256 conversions, 128 us at 2 MS/s, so the search takes about 1.2 ms with both ends.
 The model bench runs the same procedure on the model at every corner, with noise on, over 30 seeded comparator

@@ -20,6 +20,10 @@ class StuckError(HistogramError):
     """The converter's zero-input code does not follow the trim pins."""
 
 
+class UntrimmableError(HistogramError):
+    """The trim's range does not reach the target: the offset lies beyond it."""
+
+
 def whole_numbers(values, what):
     """Refuses values that are not finite whole numbers, naming them as what."""
     if not (np.issubdtype(values.dtype, np.integer) or np.issubdtype(values.dtype, np.floating)):
@@ -75,13 +79,27 @@ def stuck(means):
     return None
 
 
+def out_of_range(means):
+    """Reason why the trim's ends, as means at trims 0 and 63, do not bracket the target, or None.
+
+    A part whose mean code is above the target at trim 0, or below it at trim 63, would end at
+    that code with its offset only partly trimmed, and the trim is weaker at other supplies and
+    temperatures, so it is refused however close it ends."""
+    top = (1 << BITS) - 1
+    if means[0] > TARGET:
+        return f"the mean code at trim 0 is {means[0]:g}, above {TARGET:g}"
+    if means[top] < TARGET:
+        return f"the mean code at trim {top} is {means[top]:g}, below {TARGET:g}"
+    return None
+
+
 def search(measure, samples=SAMPLES):
     """Trim code whose mean zero-input code lies nearest 512.5.
 
     measure(trim) returns the histogram of that trim code. Trims 0 and 63 are measured first, to
-    refuse a converter whose code does not follow its trim. The search then tries each bit from
-    the MSB and ends on the nearer of the last two codes. Returns (trim, {trim: mean code}) with
-    every mean it measured."""
+    refuse a converter whose code does not follow its trim or whose offset lies beyond the trim's
+    range. The search then tries each bit from the MSB and ends on the nearer of the last two
+    codes. Returns (trim, {trim: mean code}) with every mean it measured."""
     means = {}
 
     def mean(trim):
@@ -97,6 +115,9 @@ def search(measure, samples=SAMPLES):
     mean(0)
     mean((1 << BITS) - 1)
     refuse_stuck()
+    reason = out_of_range(means)
+    if reason:
+        raise UntrimmableError(f"the offset lies beyond the trim's range: {reason}")
     trim = 0
     for bit in reversed(range(BITS)):
         trial = trim | (1 << bit)

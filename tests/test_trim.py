@@ -132,3 +132,37 @@ def test_decision_shared_with_the_offset_bench():
         found, _ = trim.search(converter(-offset_lsb))
         low, high = bench.trim_search(lambda code: (offset_lsb - STEP_LSB * (code - trim.CENTRE)) * lsb)
         assert abs(found - low) <= 2
+
+
+# ----------------------------------------------------------------------------
+# Parts beyond the trim's range
+# ----------------------------------------------------------------------------
+# With STEP_LSB a code, trim 0 shifts the code by -6.08 LSB and trim 63 by +5.89 LSB.
+RANGE_LOW_LSB = -STEP_LSB * trim.CENTRE
+RANGE_HIGH_LSB = STEP_LSB * (63 - trim.CENTRE)
+
+
+@pytest.mark.parametrize("offset_lsb, words", [
+    (-RANGE_LOW_LSB + 0.5, "trim 0 is 51[23].*above"),     # reads high even at trim 0
+    (-RANGE_HIGH_LSB - 0.5, "trim 63 is 51[12].*below"),   # reads low even at trim 63
+])
+def test_part_half_a_code_beyond_the_range_refused(offset_lsb, words):
+    with pytest.raises(trim.UntrimmableError, match=words):
+        trim.search(converter(offset_lsb, noise_lsb=0.2))
+
+
+@pytest.mark.parametrize("offset_lsb", [-RANGE_LOW_LSB - 0.5, -RANGE_HIGH_LSB + 0.5])
+def test_part_half_a_code_inside_the_range_trimmed(offset_lsb):
+    # half a code is 2.6 trim steps in from the end
+    found, means = trim.search(converter(offset_lsb, noise_lsb=0.2))
+    assert abs(found - (trim.CENTRE - offset_lsb / STEP_LSB)) <= 1.5
+    assert abs(means[found] - trim.TARGET) < 0.2
+
+
+def test_out_of_range_reads_both_ends():
+    assert trim.out_of_range({0: 512.5, 63: 512.5}) is None
+    assert trim.out_of_range({0: 500.0, 63: 525.0}) is None
+    assert "trim 0" in trim.out_of_range({0: 512.6, 63: 525.0})
+    assert "trim 63" in trim.out_of_range({0: 500.0, 63: 512.4})
+    with pytest.raises(KeyError):
+        trim.out_of_range({0: 500.0})
