@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # stress.py  terminal and junction voltages of a cell's MOSFETs
 # ----------------------------------------------------------------------------
-"""Run after benches/tracking.sp: prints stress_v and junction_v over every MOSFET of arolla_bootstrap."""
+"""Run after benches/tracking.sp: prints stress_v over the 1.8 V MOSFETs of arolla_bootstrap, stress_thick_v over
+its 5 V MOSFETs and junction_v over all of them."""
 
 import argparse
 import os
@@ -23,6 +24,11 @@ GROUND = ("0", "gnd")
 # kit devices that are no MOSFET
 PASSIVE = ("__cap_", "__res_", "__ind_")
 
+# device families, each judged against its own rating
+THIN = "thin"
+THICK = "thick"
+FAMILIES = {THIN: "01v8", THICK: "g5v0d10v5"}
+
 PAIRS = (("gate", "source"), ("gate", "drain"), ("drain", "source"))
 JUNCTIONS = ("drain", "source")
 
@@ -35,6 +41,7 @@ class Device:
     source: str
     body: str
     channel: str        # "n" or "p"
+    family: str         # THIN or THICK
 
 
 @dataclass(frozen=True)
@@ -74,9 +81,16 @@ def read_text(path):
         raise MeasurementError(f"can't read {path}: {error}") from None
 
 
+def family(model):
+    """THIN for a 1.8 V MOSFET, THICK for a 5 V one, None for any other model."""
+    found = [name for name, tag in FAMILIES.items() if tag in model]
+    return found[0] if len(found) == 1 else None
+
+
 def read_cell(path, cell=CELL):
     """(ports, devices) of subcircuit cell. Each of its elements must be a kit passive or a MOSFET
-    with drain, gate, source and body, so that no device escapes the figures."""
+    of one family with drain, gate, source and body, so that no device escapes the figures, and
+    each family must hold a device."""
     lines = statements(read_text(path))
     starts = [i for i, line in enumerate(lines) if words(line)[:2] == [".subckt", cell]]
     if len(starts) != 1:
@@ -96,11 +110,14 @@ def read_cell(path, cell=CELL):
         if element[0][0] not in "xm" or len(element) != 6 or channel is None:
             raise MeasurementError(f"{cell} in {path}: {element[0]} is neither a kit passive nor a "
                                    "MOSFET with drain, gate, source and body")
-        devices.append(Device(element[0], *element[1:5], channel))
+        if family(model) is None:
+            raise MeasurementError(f"{cell} in {path}: {element[0]} ({model}) is neither a 1.8 V nor a 5 V MOSFET")
+        devices.append(Device(element[0], *element[1:5], channel, family(model)))
     else:
         raise MeasurementError(f"{cell} in {path} has no .ends")
-    if not devices:
-        raise MeasurementError(f"{cell} in {path} holds no MOSFET")
+    for name, tag in FAMILIES.items():
+        if not any(device.family == name for device in devices):
+            raise MeasurementError(f"{cell} in {path} holds no {tag} MOSFET")
     return ports, devices
 
 
@@ -160,8 +177,8 @@ def terminals(device, instance, nodes, ports, waves, length):
 
 
 def device_worst(ports, devices, instances, runs):
-    """[(pair Worst, junction Worst)] for each device of each instance, over every run. A junction's
-    reverse bias is drain or source above the body for n channel, below it for p channel."""
+    """[(device, pair Worst, junction Worst)] for each device of each instance, over every run. A
+    junction's reverse bias is drain or source above the body for n channel, below it for p channel."""
     found = []
     for instance, nodes in instances.items():
         if len(nodes) != len(ports):
@@ -180,29 +197,37 @@ def device_worst(ports, devices, instances, runs):
                         pair = entry
                     if kind == "junction" and (junction is None or entry.volts > junction.volts):
                         junction = entry
-            found.append((pair, junction))
+            found.append((device, pair, junction))
     return found
 
 
 def worst(ports, devices, instances, runs):
-    """(largest |Vgs|, |Vgd| or |Vds|, largest junction reverse bias), each a Worst."""
+    """({family: largest |Vgs|, |Vgd| or |Vds| over its devices}, largest junction reverse bias), each a Worst."""
     found = device_worst(ports, devices, instances, runs)
-    return max((pair for pair, _ in found), key=lambda entry: entry.volts), \
-        max((junction for _, junction in found), key=lambda entry: entry.volts)
+    pairs = {}
+    for name in FAMILIES:
+        entries = [pair for device, pair, _ in found if device.family == name]
+        if not entries:
+            raise MeasurementError(f"no {FAMILIES[name]} MOSFET to measure")
+        pairs[name] = max(entries, key=lambda entry: entry.volts)
+    return pairs, max((junction for _, _, junction in found), key=lambda entry: entry.volts)
 
 
 def report(cell_file, deck, paths, cell=CELL, table=False):
     ports, devices = read_cell(cell_file, cell)
     instances, runs = read_instances(deck, cell), read_runs(paths)
-    stress, junction = worst(ports, devices, instances, runs)
-    lines = [f"stress_v = {stress.volts:.4g}",
+    pairs, junction = worst(ports, devices, instances, runs)
+    lines = [f"stress_v = {pairs[THIN].volts:.4g}",
+             f"stress_thick_v = {pairs[THICK].volts:.4g}",
              f"junction_v = {junction.volts:.4g}"]
-    for label, entry in (("worst pair", stress), ("worst junction", junction)):
+    for label, entry in (("worst 1.8 V pair", pairs[THIN]), ("worst 5 V pair", pairs[THICK]),
+                         ("worst junction", junction)):
         lines.append(f"{label}: {entry.device} {entry.between}, {entry.volts:.3f} V at {entry.time * 1e9:.2f} ns "
                      f"({entry.run})")
     if table:
-        for pair, _ in sorted(device_worst(ports, devices, instances, runs), key=lambda item: -item[0].volts):
-            lines.append(f"  {pair.device:28s} {pair.volts:6.3f} V {pair.between:13s} {pair.time * 1e9:8.2f} ns")
+        for device, pair, _ in sorted(device_worst(ports, devices, instances, runs), key=lambda item: -item[1].volts):
+            lines.append(f"  {pair.device:28s} {FAMILIES[device.family]:9s} {pair.volts:6.3f} V {pair.between:13s} "
+                         f"{pair.time * 1e9:8.2f} ns")
     return lines
 
 
