@@ -63,7 +63,28 @@ xtrim   xp xn vdda vssa vssa vssa vssa vssa vdda vssa arolla_trim_bank
 xloadp  outp    vssa    vssa    vddl    vddl    bufp    sky130_fd_sc_hd__buf_2
 xloadn  outn    vssa    vssa    vddl    vddl    bufn    sky130_fd_sc_hd__buf_2
 
-.ic v(outp)=0 v(outn)={vdd}
+* ----------------------------------------------------------------------------
+* Bias start-up: a second comparator powered up with its tail bias dead
+* ----------------------------------------------------------------------------
+* pbias starts at vdda, the state that a power-up or a long standby leaves, and the inputs
+* hold +0.5 LSB at a common mode of 0.04 V. Comparisons read 0 until the bias has started.
+* The clock stops high after ten comparisons, which is standby.
+vstsup  vddst   0       {vdd}
+vstclk  stclks  0       pulse({vdd} 0 17.857n 1n 1n 16.857n {tcycle} 10)
+rstclk  stclks  stclkin 50
+xstclk  stclkin vssa    vssa    vddl    vddl    stclkc  sky130_fd_sc_hd__buf_4
+vstp    stsrcp  0       0.040585
+vstn    stsrcn  0       0.039415
+rstp    stsrcp  stinp   1k
+rstn    stsrcn  stinn   1k
+cstp    stinp   vssa    1.9p
+cstn    stinn   vssa    1.9p
+xstart  stinp stinn stclkc stoutp stoutn stxp stxn vddst vssa arolla_comparator
+xsttrim stxp stxn vddst vssa vssa vssa vssa vssa vddst vssa arolla_trim_bank
+xstldp  stoutp  vssa    vssa    vddl    vddl    stbufp  sky130_fd_sc_hd__buf_2
+xstldn  stoutn  vssa    vssa    vddl    vddl    stbufn  sky130_fd_sc_hd__buf_2
+
+.ic v(outp)=0 v(outn)={vdd} v(stoutp)=0 v(stoutn)={vdd} v(xstart.pbias)={vdd}
 
 .control
 tran 20p 505n
@@ -121,7 +142,26 @@ let stale_reads = stale_cut + (out12 gt half) * (set12 lt half)
 meas tran charge integ i(vsupply) from=35.714n to=214.284n > /dev/null
 let power_uw = -charge / (5 * 35.714e-9) * 2 * half * 1e6
 
-print decision_060_ns decision_004_ns hold_ns power_uw wrong_decisions stale_reads
+* bias start-up: comparisons lost before the first correct one, read 2 ns after each edge
+let bias_start_cycles = 0
+let started = 0
+let cycle = 0
+while cycle < 14
+  let tread = (cycle + 1) * 35.714e-9 + 2e-9
+  meas tran stout find v(stoutp) at=$&tread > /dev/null
+  if stout > half
+    let started = 1
+  end
+  let bias_start_cycles = bias_start_cycles + (1 - started)
+  let cycle = cycle + 1
+end
+
+* standby current of the second comparator, from 120 ns after its clock stopped
+* The hold capacitor still settles by a few mV here, so the figure is an upper bound.
+meas tran standby_charge integ i(vstsup) from=480n to=500n > /dev/null
+let standby_na = -standby_charge / 20e-9 * 1e9
+
+print decision_060_ns decision_004_ns hold_ns power_uw wrong_decisions stale_reads bias_start_cycles standby_na
 .endc
 
 .end

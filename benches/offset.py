@@ -14,6 +14,7 @@ circuit is loaded once. Each run prints the input pair's threshold shifts, and t
 stops if two disagree.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -36,6 +37,8 @@ COMMON_MODE_TRACK = 0.6
 NOMINAL = (1.8, 27.0)
 EXTREMES = ((1.62, 0.0), (1.62, 105.0), (1.98, 0.0), (1.98, 105.0))
 CENTRE_CODE = 32
+TRIM_ENDS = (0, 63)
+TRIM_CARRIES = ((15, 16), (31, 32), (47, 48))
 TIME_STEP = "1n"
 RELTOL = 3e-5                 # at the default 1e-3 the time step moved an offset by 0.6 mV
 
@@ -84,6 +87,59 @@ def nearer_code(offsets):
     if not offsets:
         raise ValueError("no offsets")
     return min(sorted(offsets), key=lambda code: abs(offsets[code]))
+
+
+def trip_points(trips, codes):
+    """The trip points at the codes named, each a finite number."""
+    values = []
+    for code in codes:
+        if code not in trips:
+            raise ValueError(f"no trip point at code {code}")
+        value = trips[code]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"trip point at code {code} is {value!r}")
+        values.append(float(value))
+    return values
+
+
+def trim_swing(trips):
+    """Trip point at code 0 less that at code 63; a higher code must lower the trip point."""
+    first, last = trip_points(trips, TRIM_ENDS)
+    if not first > last:
+        raise ValueError(f"trip point {last:.6g} V at code 63 is not below {first:.6g} V at code 0")
+    return first - last
+
+
+def trim_range(trips):
+    """Half the trim's swing, the reach on either side of its centre."""
+    return trim_swing(trips) / 2
+
+
+def trim_step(trips):
+    """Largest of the mean step and the steps across the main carries."""
+    steps = [trim_swing(trips) / (TRIM_ENDS[1] - TRIM_ENDS[0])]
+    for low, high in TRIM_CARRIES:
+        before, after = trip_points(trips, (low, high))
+        if not before > after:
+            raise ValueError(f"trim not monotonic from code {low} to {high}: {before:.6g} then {after:.6g} V")
+        steps.append(before - after)
+    return max(steps)
+
+
+def trim_drift(nominal, extremes):
+    """Largest relative change of the swing from the trim condition, as (size, condition).
+
+    nominal and each value of extremes are dicts code -> trip point; extremes is keyed by
+    (supply, temperature) and must hold every one of EXTREMES."""
+    reference = trim_swing(nominal)
+    worst = None
+    for condition in EXTREMES:
+        if condition not in extremes:
+            raise ValueError(f"no trip points at {supply_temp(condition)}")
+        change = abs(trim_swing(extremes[condition]) / reference - 1)
+        if worst is None or change > worst[0]:
+            worst = (change, condition)
+    return worst
 
 
 def alpha_from_step(top_before, top_after, bottom_step):
@@ -311,15 +367,22 @@ def report(bench):
         bracket[code] = measured(bench, f"bracket_{code}", code, common_mode, value, 0.008, 9) if hit_end else value
     code = nearer_code(bracket)
 
+    # The nominal run also takes the trim figures, which need the ends to about 10 uV.
+    nominal = not os.environ.get("SIGNOFF_SEED", "")
+    reach_count = 11 if nominal else 4
+    if nominal:
+        trips = trim_trips(bench, common_mode, untrimmed)
+
     # trimmed residual and the trim's reach at the supply and temperature extremes
     trimmed = [bracket[code]]
-    reach_low, reach_high = [], []
+    reach_low, reach_high, reach = [], [], {}
     for supply, temperature in EXTREMES:
         condition = (supply, temperature)
         tag = f"extreme_{supply:g}v_{temperature:g}c"
+        reach_start, reach_span = (0.010, 0.016) if nominal else (0.0142, 0.008)
         requests = [(code, common_mode, bracket[code], 0.004, 6),
-                    (0, common_mode, untrimmed + 0.0142, 0.008, 4),
-                    (63, common_mode, untrimmed - 0.0142, 0.008, 4)]
+                    (0, common_mode, untrimmed + reach_start, reach_span, reach_count),
+                    (63, common_mode, untrimmed - reach_start, reach_span, reach_count)]
         results = bench.offsets(tag, requests, condition)
         values = []
         for (request_code, _, start, span, count), (value, hit_end) in zip(requests, results):
@@ -329,6 +392,7 @@ def report(bench):
         trimmed.append(values[0])
         reach_low.append(values[1])
         reach_high.append(values[2])
+        reach[condition] = {0: values[1], 63: values[2]}
 
     print(f"alpha = {alpha:.5f}")
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
@@ -337,6 +401,33 @@ def report(bench):
     print(f"trimmed_max_mv = {max(abs(value) for value in trimmed) * 1e3:.4f}")
     print(f"range_low_mv = {min(reach_low) * 1e3:.4f}")
     print(f"range_high_mv = {max(reach_high) * 1e3:.4f}")
+    if nominal:
+        drift, _ = trim_drift(trips, reach)
+        for supply, temperature in EXTREMES:
+            print(f"trim_swing_{supply * 100:.0f}_{temperature:.0f}c_mv = {trim_swing(reach[supply, temperature]) * 1e3:.4f}")
+        print(f"trim_swing_mv = {trim_swing(trips) * 1e3:.4f}")
+        print(f"trim_range_mv = {trim_range(trips) * 1e3:.4f}")
+        print(f"trim_step_mv = {trim_step(trips) * 1e3:.4f}")
+        print(f"trim_drift = {drift:.4f}")
+
+
+def trim_trips(bench, common_mode, untrimmed):
+    """Trip points at the trim's ends and across its main carries, 1.8 V and 27 C.
+
+    The ends start 10 mV out, well inside the range, because the first comparisons after the
+    operating point run on a tail bias that is still settling and must not fall near the trip
+    point. The carries start from a straight line between the ends, so a short search reaches
+    the same resolution as the ends' longer one."""
+    ends = [(code, common_mode, untrimmed + sign * 0.010, 0.016, 11) for code, sign in zip(TRIM_ENDS, (1, -1))]
+    trips = {}
+    for (code, *_), (value, hit_end) in zip(ends, bench.offsets("trim_ends", ends)):
+        trips[code] = measured(bench, f"trim_end_{code}", code, common_mode, value, 0.016, 11) if hit_end else value
+    slope = (trips[TRIM_ENDS[1]] - trips[TRIM_ENDS[0]]) / (TRIM_ENDS[1] - TRIM_ENDS[0])
+    codes = [code for pair in TRIM_CARRIES for code in pair]
+    requests = [(code, common_mode, trips[TRIM_ENDS[0]] + slope * code, 0.002, 8) for code in codes]
+    for (code, *_), (value, hit_end) in zip(requests, bench.offsets("trim_carries", requests)):
+        trips[code] = measured(bench, f"trim_carry_{code}", code, common_mode, value, 0.002, 8) if hit_end else value
+    return trips
 
 
 if __name__ == "__main__":

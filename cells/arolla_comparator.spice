@@ -5,7 +5,31 @@
 .subckt arolla_comparator inp inn clkc outp outn xp xn vdda vssa
 
 * tail
-xtail   tail     tailg    vdda   vdda   sky130_fd_pr__pfet_01v8     w=1.5  l=0.5  ad=0.435  as=0.435  pd=3.58  ps=3.58   $ about 30 uA a side while integrating, 0.5 LSB in 6.5 ns at ss_cold
+* The tail is a current source mirrored from the bias below, switched at its drain. A
+* switch tail with its gate at vssa made the trim's input-referred strength, which follows
+* the pair's Id/gm, drift by -22% to +25% over supply and temperature.
+xtail   tailsrc  pbias    vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=12   l=0.5  ad=3.48   as=3.48   pd=24.58 ps=24.58  $ about 25 uA a side at tt; L 0.5 keeps the channel charge that kicks pbias at each switching small
+xtsw    tail     tailg    tailsrc vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ 0.1 V drop, so the source stays saturated at a common mode of 0.6 V and 1.62 V
+
+* tail bias, Vgs over R
+* The current is a threshold voltage over a poly resistor, so it holds with supply and
+* falls with temperature, which keeps the pair's Id/gm nearly constant. The bias runs only
+* while clkc is low. In reset both ends are open and pbias holds on xbhold, so the next
+* evaluation starts from the settled value.
+xbsw    biastop  clkc     vdda   vdda   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbdio   pbias    pbias    biastop vdda  sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5  ad=0.1885 as=0.1885 pd=1.88  ps=1.88   $ 1/18 of the tail
+xbmir   biasd    pbias    biastop vdda  sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5  ad=0.1885 as=0.1885 pd=1.88  ps=1.88
+xbfol   pbias    biasd    biass  vssa   sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ lvt, so the stack fits under 1.62 V at ss_cold
+xbref   biasd    biass    biasbot vssa  sky130_fd_pr__nfet_01v8     w=16   l=1    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ weak inversion, about -1.5 mV/K
+xrbias  biass    biasbot  vssa   sky130_fd_pr__res_high_po w=0.35 l=270                                                  $ about 250 kohm, 2 uA
+xnsw    biasbot  clkb1    vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbhold  pbias    vdda     sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                      $ 0.3 pF against the tail's switching kick
+
+* bias start-up
+* With pbias near vdda and biasd low the loop can rest at zero current. This device then
+* pulls pbias down into biasd, which also turns the follower on. Once the bias runs, pbias
+* sits within 0.2 V of biasd and the device is off.
+xbst    pbias    pbias    biasd  vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * input pair
 * The pair's well sits at vdda, not at the tail. The body effect adds about 0.2 V to
@@ -104,6 +128,12 @@ xnn3    outn     set      vssa   vssa   sky130_fd_pr__nfet_01v8     w=0.42 l=0.1
 cwire_inp     inp      vssa   2f       $ 20 um from the array's top-plate taps
 cwire_inn     inn      vssa   2f
 cwire_tail    tail     vssa   1.5f     $ 15 um across the pair's sources
+cwire_tailsrc tailsrc  vssa   0.5f     $ 5 um, current source to its switch
+cwire_pbias   pbias    vssa   2f       $ 20 um, bias to the tail's gate and the hold capacitor
+cwire_biastop biastop  vssa   0.5f     $ 5 um
+cwire_biasd   biasd    vssa   0.5f     $ 5 um
+cwire_biass   biass    vssa   1f       $ 10 um to the resistor
+cwire_biasbot biasbot  vssa   0.5f     $ 5 um
 cwire_xp      xp       vssa   2.5f     $ 25 um, pair drain to latch and reset switch
 cwire_xn      xn       vssa   2.5f
 cwire_regp    regen_p  vssa   1.5f     $ 15 um

@@ -119,3 +119,85 @@ def test_bench_windows_match_the_bisection_steps():
     steps = offset.bisection_steps(1.0, offset.MAX_COMPARISONS)
     assert len(amplitudes) == len(steps)
     assert all(abs(a - b) <= 1e-6 * b for a, b in zip(amplitudes, steps))
+
+
+# ----------------------------------------------------------------------------
+# Trim figures
+# ----------------------------------------------------------------------------
+def bank_trips(step=STEP, centre=0.0, carries=None):
+    """Trip points at the codes the figures read, of a linear bank with chosen carry steps."""
+    trips = {code: centre - step * (code - 31.5) for code in (0, 63, 15, 16, 31, 32, 47, 48)}
+    for (low, high), size in (carries or {}).items():
+        trips[high] = trips[low] - size
+    return trips
+
+
+def extremes_scaled(factors, step=STEP):
+    return {condition: bank_trips(step * factor) for condition, factor in zip(offset.EXTREMES, factors)}
+
+
+def test_trim_range_and_step_of_a_known_bank():
+    trips = bank_trips(0.45e-3, centre=1.3e-3)
+    assert abs(offset.trim_range(trips) - 14.175e-3) < 1e-9
+    assert abs(offset.trim_swing(trips) - 28.35e-3) < 1e-9
+    assert abs(offset.trim_step(trips) - 0.45e-3) < 1e-9
+
+
+def test_trim_figures_refuse_a_reversed_bank():
+    trips = bank_trips()
+    reversed_trips = {code: -value for code, value in trips.items()}
+    assert raises(ValueError, offset.trim_range, reversed_trips)
+    assert raises(ValueError, offset.trim_step, reversed_trips)
+
+
+def test_trim_step_picks_the_largest_carry_in_either_place():
+    first = bank_trips(carries={(15, 16): 0.58e-3, (47, 48): 0.50e-3})
+    last = bank_trips(carries={(15, 16): 0.50e-3, (47, 48): 0.58e-3})
+    assert abs(offset.trim_step(first) - 0.58e-3) < 1e-9
+    assert abs(offset.trim_step(last) - 0.58e-3) < 1e-9
+
+
+def test_trim_step_keeps_the_mean_when_the_carries_are_small():
+    trips = bank_trips(carries={(31, 32): 0.2e-3})
+    assert abs(offset.trim_step(trips) - 0.45e-3) < 1e-9
+
+
+def test_trim_step_refuses_a_carry_that_goes_backwards():
+    trips = bank_trips(carries={(31, 32): -0.1e-3})
+    assert raises(ValueError, offset.trim_step, trips)
+
+
+def test_trim_drift_of_a_known_change():
+    drift, condition = offset.trim_drift(bank_trips(), extremes_scaled((0.9, 1.0, 1.0, 1.1)))
+    assert abs(drift - 0.1) < 1e-9
+
+
+def test_trim_drift_picks_the_worst_at_the_first_and_the_last_extreme():
+    drift, condition = offset.trim_drift(bank_trips(), extremes_scaled((1.17, 1.05, 0.95, 1.02)))
+    assert abs(drift - 0.17) < 1e-9 and condition == offset.EXTREMES[0]
+    drift, condition = offset.trim_drift(bank_trips(), extremes_scaled((1.02, 1.05, 0.95, 1.17)))
+    assert abs(drift - 0.17) < 1e-9 and condition == offset.EXTREMES[-1]
+
+
+def test_trim_drift_counts_a_larger_negative_change():
+    drift, condition = offset.trim_drift(bank_trips(), extremes_scaled((0.78, 1.0, 1.0, 1.17)))
+    assert abs(drift - 0.22) < 1e-9 and condition == offset.EXTREMES[0]
+    drift, condition = offset.trim_drift(bank_trips(), extremes_scaled((1.17, 1.0, 1.0, 0.78)))
+    assert abs(drift - 0.22) < 1e-9 and condition == offset.EXTREMES[-1]
+
+
+def test_trim_figures_refuse_missing_or_garbled_trip_points():
+    trips = bank_trips()
+    del trips[47]
+    assert raises(ValueError, offset.trim_step, trips)
+    assert raises(ValueError, offset.trim_range, {0: 14e-3})
+    for garbled in (float("nan"), float("inf"), None, "14e-3", True):
+        trips = bank_trips()
+        trips[0] = garbled
+        assert raises(ValueError, offset.trim_range, trips)
+    extremes = extremes_scaled((1.0, 1.0, 1.0, 1.0))
+    del extremes[offset.EXTREMES[2]]
+    assert raises(ValueError, offset.trim_drift, bank_trips(), extremes)
+    extremes = extremes_scaled((1.0, 1.0, 1.0, 1.0))
+    extremes[offset.EXTREMES[1]][63] = float("nan")
+    assert raises(ValueError, offset.trim_drift, bank_trips(), extremes)
