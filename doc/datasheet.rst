@@ -10,8 +10,9 @@ arolla-sar: 10-bit, 2 MS/s trimmed SAR ADC for SKY130
 =============
 
 arolla-sar is a fully differential 10-bit successive-approximation ADC hard macro in SKY130 (sky130A, 1.8 V
-devices). It converts at 2 MS/s from a 28 MHz clock and serves the on-die supply-droop and thermal telemetry
-of a power manager. A conversion takes 14 clock cycles: three of tracking and eleven comparisons.
+devices, and 5 V devices in the sampling switch). It converts at 2 MS/s from a 28 MHz clock and serves the on-die
+supply-droop and thermal telemetry of a power manager. A conversion takes 14 clock cycles: three of tracking and
+eleven comparisons.
 
 The converter uses a generalized non-binary search on a monotonic-switching capacitive DAC. Each side has 512
 cap_mim_m3_1 units of 1.2 by 1.2 um, grouped into ten bits of J = (210, 147, 76, 40, 20, 8, 6, 3, 1, 1) units.
@@ -37,9 +38,12 @@ and the SAR logic. The block diagram is shown below.
              (vref, vssa)                  '-- dout[9:0], valid
    vref 1.2 V --- 20 pF decoupling --- driver supply
 
-The design has no amplifier in a feedback loop and no self-biased block. The comparator is clocked and resets
-every cycle, the drivers are inverters and the reference is supplied from outside, so no stability or start-up
-figure applies.
+The design has no amplifier in a feedback loop. Its one self-biased block is the comparator's tail bias, a
+threshold voltage across a poly resistor that runs only while clkc is low and draws nothing in reset. Its
+start-up is shown by the comparator bench, in which a second comparator starts with its bias dead and counts the
+comparisons lost before its first correct decision (row comparator_bias_start, at most the 11 comparisons of the
+first conversion after reset, which is discarded). The drivers are inverters and the reference is supplied from
+outside, so no stability figure applies.
 
 2 Pins
 ======
@@ -131,7 +135,30 @@ clock path, its decision (at most 8 ns for 0.5 LSB) and the path back to the log
 comparator clears its latch when clkc falls, so an undecided comparison reads 0, and it holds its decision for
 at least 10 ns after clkc rises (row comparator_hold). After reset, valid stays low for the first conversion.
 
-6 Production trim
+6 Sampling switch
+=================
+
+Each input is sampled on its top plate by a bootstrapped NMOS switch. The main switch is a 1.8 V nfet_01v8 of
+W 1 um, whose gate is lifted to about vout + 0.85 vdda by a 206 fF MIM capacitor whose bottom plate follows the
+output. Every other device of the cell, the phase chain included, is a 5 V device (nfet_g5v0d10v5 and
+pfet_g5v0d10v5, gate rated 5.0 V), because the boosted nodes reach vin + vdda and a 1.8 V inverter overshoots
+its rail at fast edges.
+
+The bottom plates return to vref on the edge that starts tracking, so each top plate starts from the previous
+sample, and a full-scale step swings it by 1.2 V. Tracking starts through a plain 5 V NMOS whose gate is at vdda,
+which pulls a plate towards a falling input, and the boost is applied only after a delay in the cell of 18 ns at
+ff_hot to 41 ns at ss_cold (tracking bench runs). A gate boosted above a plate that lies well above a falling
+input would otherwise put more than vdda between the main switch's gate and vin. The boosted phase keeps at least
+70 ns, about 16 time constants at ss_hot.
+
+The terminal voltages are judged for each device family over full-scale steps of either polarity from the
+previous sample at the opposite full scale, edges included. Every pair of terminals of a 1.8 V device stays
+within 1.98 V (row switch_stress) and of a 5 V device within 5.0 V (row switch_stress_thick). Body junctions are
+printed apart as tracking.junction_v. Steps that fall 0.15 to 0.5 V from the top of the input range, where the
+plain NMOS is weakest, were run once outside CI at ff_hot and at ss, 1.98 V and 0 C, and kept the gate within
+1.82 V of vin during tracking.
+
+7 Production trim
 =================
 
 The comparator's offset is trimmed once on the tester, at 27 C and 1.8 V, by the procedure in model/trim.py.
@@ -159,7 +186,7 @@ model.trimmed_residual_mv, 0.19 to 0.28 mV over the four corners in the clean-cl
 (model). The offset bench holds the trimmed offset of the transistors over supply and
 temperature (row offset_trimmed), with its search decisions made by the same decision function.
 
-7 Power
+8 Power
 =======
 
 Analog and reference power is the supply current of vdda times its voltage plus vref times the reference
@@ -171,7 +198,7 @@ tree and registers dominate the macro's total.
 The kit buffers at the logic boundary draw from vddd and are reported apart by the convert bench as
 convert.logic_boundary_uw.
 
-8 Layout
+9 Layout
 ========
 
 The capacitor array is drawn by layout/arolla_cdac_array.py, a gdstk script: 34 by 34 positions of 3.0 by
@@ -184,16 +211,16 @@ below.
 .. image:: arolla_cdac_array.png
    :width: 70%
 
-9 Not characterised
-===================
+10 Not characterised
+====================
 
 The following are not characterised or not drawn.
 
 - Only the capacitor array is drawn. The switches, drivers, comparator, trim bank and decoupling are
   simulated from their schematics with estimated wire loads, and the SAR logic is placed and routed on its own
   by the stock flow, not in a macro layout.
-- The bootstrap switch's helper devices see up to 2.48 V between two terminals at ff_hot for under 1 ns at each
-  sampling edge, above the 1.98 V row (switch_stress, open). Their long-term reliability is not characterised.
+- The 5 V devices of the bootstrap switch are simulated with the diffusion sizes of the 1.8 V devices, an
+  estimate, because the cell is not drawn.
 - Comparator noise is an estimate from .noise, not a periodic noise analysis. Flicker noise below the record's
   resolution (2 kHz) is counted as offset.
 - Dynamic figures other than the model's SNDR, SFDR and ENOB (for example the transistor-level spectrum,

@@ -91,6 +91,13 @@ its search now taking trims 0 and 63 and its model runs included), convert 247, 
 corner), flow 97, comparator, dac and tracking 221, logic 3. The faults check took 191 s for its three planted
 faults of the macro and 5 s for the array's.
 
+Before the run that followed the 5 V sampling switch, the comparator's tail bias and the trim rows, the CI time was
+projected from single-corner runs of the changed benches: the offset bench's nominal run from 52 to 105 s a
+corner and each sample about 9% longer (offset about 3,970 core-seconds against 3,540), the tracking bench 14 s
+against 11 s a corner, and a fourth planted fault on the tracking bench at one corner (about 15 s). With convert
+and dc_levels about 10% slower for the larger switch, the benches come to about 6,500 core-seconds, and the wall
+time to about 1,100 s.
+
 2 Bottom-plate drivers
 ======================
 
@@ -117,7 +124,9 @@ factor of 1.4 (bit 9: NMOS 2.8 um, PMOS 12.6 um), which brought it back to 4.04 
 
 With the boost capacitor's bottom plate on vin, the top plate lagged vin through the switch resistance and the
 gate-to-plate voltage reached vdda + 0.41 V (2.39 V at ff_hot) for 3.8 ns at each track start. The bottom
-plate now follows vout (xmfollow), so the main switch never sees more than vdda.
+plate now follows vout (xmfollow), which holds the gate within vdda of vout. That does not hold it within vdda of
+vin: on a falling input vin lies below vout behind the source resistance, and the gate reached 2.27 V above vin
+at ff_hot (3.4).
 
 3.2 Charge pulled off the held plate at the sampling edge
 ---------------------------------------------------------
@@ -128,15 +137,15 @@ charge from vout. A 20 fF kick capacitor now lifts the pull-up's gate ahead of t
 released on samp, an L = 1 keeper holds the lift, and the recharge path is two PMOS in series, the second
 enabled only once the bottom plate is grounded. The error fell to 0.02 LSB (tracking bench, tt).
 
-3.3 Short overstress of helper devices (open, three attempts)
--------------------------------------------------------------
+3.3 Short overstress of helper devices (met at the fourth attempt)
+------------------------------------------------------------------
 
 At the sampling edge the gate is pulled to ground while the top plate is still boosted, because the bottom
 plate may only be grounded once xmfollow, whose gate is the switch gate, has turned off. Until the plate reaches
 ground, the devices between the boosted side (top, pgate) and the gate or samp carry up to vin + 0.87 vdda. The
 tracking bench prints the largest terminal voltage of every device of both switches (arolla/stress.py): 2.48 V at
-ff_hot (xmstart gate to drain), 2.43 V at tt, 2.37 V at ss_cold and 2.40 V at ss_hot, extracted array. The row
-switch_stress stays in signoff/pending. The attempts are recorded below.
+ff_hot (xmstart gate to drain), 2.43 V at tt, 2.37 V at ss_cold and 2.40 V at ss_hot, extracted array. The
+attempts are recorded below. The first three kept every device in the 1.8 V family and missed the row.
 
 1. The first cut moved the boost capacitor's bottom plate from vin to vout (3.1), which took the main switch
    within vdda but left the helpers at 2.53 V.
@@ -150,15 +159,89 @@ switch_stress stays in signoff/pending. The attempts are recorded below.
    the sampled error rose to 0.31 LSB at ff_hot and 0.42 LSB at ss_cold. A 13 fF capacitor from track to the
    plate cancelled it (0.12 and 0.008 LSB), but a 25 fF one gave 0.8 LSB, and it pushed track 0.28 V below
    ground, so it was not kept.
+4. Every device but the main switch and xmfollow is a 5 V device (nfet_g5v0d10v5 and pfet_g5v0d10v5, L of
+   0.5 um or more), the phase chain included, and tracking starts through a plain switch before the boost (3.4).
+   The gate pull-down is one 5 V NMOS without a cascode, and the gate carries a 5 fF capacitor (3.6). The
+   row is judged per family: switch_stress over the 1.8 V devices at most 1.98 V, switch_stress_thick over the
+   5 V devices at most 5.0 V. Kept.
 
-In every attempt the chain's inverters overshoot their rails at fast edges by 0.09 V at ss_cold and up to
-0.1 V at ff_hot (drain to source of the NMOS, 1.71 V at ss_cold). A row bounded by vdda with the edges included
-therefore also needs slower edges in the chain, besides a boosted domain that stays within vdda.
+The fourth attempt gave the figures below, from the tracking bench started from the previous sample (3.5),
+schematic switch and extracted array. The worst 1.8 V pair is in every case the main switch's gate to vin, at the
+sampling edge of the conversion before the measured one, where the kick lifts the gate before it falls (3.6).
+The worst 5 V pair is xmcasc's drain to source, the boosted gate over ground. The chain time runs from samp
+falling through half supply to recharge_b doing so, against the high half cycle of 17.85 ns. The boost column
+gives the time from the start of tracking to the end of the plain phase (3.4).
 
-The body junctions reach 3.09 V at ff_hot, the boosted gate on xmcasc's drain over the p-substrate. That is far
-below the junction breakdown of the kit's diodes, at least 10.7 V for N+ and 10.2 V for P+ (SkyWater SKY130 PDK
-documentation, Device Details, Diodes), but beyond the 1.95 V body-to-source range over which the kit's 1.8 V
-transistor models are stated to hold (same document, 1.8V NMOS FET and 1.8V PMOS FET).
+=========  ===============  ================  =========  ==========  =============  ==================
+Corner     1.8 V pair (V)   5 V pair (V)      error LSB  droop LSB   chain (ns)     boost after (ns)
+=========  ===============  ================  =========  ==========  =============  ==================
+tt         1.687            2.813             0.088      0.0030      1.66           25.9
+ss_cold    1.538            2.665             0.330      0.0014      2.73           41.1
+ss_hot     1.521            2.645             0.234      0.0030      2.64           37.0
+ff_hot     1.808            2.921             0.150      0.070       1.23           18.2
+=========  ===============  ================  =========  ==========  =============  ==================
+
+At the six crossings of the supply, temperature and process ranges the same bench met all four rows. The
+largest 1.8 V pair was 1.866 V (ss, 1.98 V, 0 C), the largest 5 V pair 2.993 V at the same crossing, and the
+largest sampled error 0.238 LSB (ss, 1.62 V, 0 C, passives low).
+
+In the first three attempts the chain's 1.8 V inverters overshot their rails at fast edges by 0.09 V at ss_cold
+and up to 0.1 V at ff_hot (drain to source of the NMOS, 1.71 V at ss_cold), so a row bounded by vdda with the
+edges included could not close with them. The fourth attempt moved the chain to 5 V devices for that reason.
+The main switch and xmfollow are the only 1.8 V devices left, and neither is driven from an inverter.
+
+The body junctions reached 3.09 V at ff_hot in the first three attempts, the boosted gate on xmcasc's drain over
+the p-substrate. That is far below the junction breakdown of the kit's diodes, at least 10.7 V for N+ and 10.2 V
+for P+ (SkyWater SKY130 PDK documentation, Device Details, Diodes), but beyond the 1.95 V body-to-source range
+over which the kit's 1.8 V transistor models are stated to hold (same document, 1.8V NMOS FET and 1.8V PMOS
+FET). In the fourth attempt the largest junction voltage, 2.92 V at ff_hot, is again xmcasc's drain, now a 5 V
+device, and the junctions of the two 1.8 V devices stay under 1.24 V (xmfollow's source, tracking bench, ff_hot).
+
+3.4 Gate overstress on a falling input
+--------------------------------------
+
+Started from the previous sample at the opposite full scale (3.5), the landed switch's gate reached 2.27 V above
+vin at ff_hot and stayed over 1.98 V for 3.6 ns at each conversion whose input falls. The boost follows vout
+(3.1), while vin lay well below vout behind the 1 kohm source. Tracking now starts through a plain 5 V NMOS
+(xmplain, W 4 um) whose gate is at vdda, which pulls the plate towards a falling input, and the boost is applied
+only after a delay of a poly resistor (res_high_po, about 400 kohm) into a 76 fF MIM capacitor, charged from
+vdda by an inverter of the chain. The delay tracks the corners with the plain switch: the boost starts 18.2 ns
+into tracking at ff_hot and 41.1 ns at ss_cold. A falling plate is then within 20 mV of vin, and the gate stays
+within 1.73 V of vin over the measured tracking (ff_hot). A rising plate may still lie 0.63 V below vin at the
+boost (ss_cold), which is harmless, since the gate then sits within vdda of both terminals. The boost phase keeps
+70 ns at ss_hot, 16 time constants. The pair's own supply draws 2.59 uW at tt on the tracking bench, against
+1.34 uW with the delay charged from samp, so the delay costs about 0.6 uW a switch. On the convert bench at tt
+the analog and reference power rose from 16.49 uW to 18.38 uW.
+
+3.5 Tracking bench started from a state that never occurs
+---------------------------------------------------------
+
+The first tracking bench set both top plates to 0.04 V with every bottom plate at vref. In a conversion the
+bottom plates return to vref on the edge that starts tracking, so each top plate starts from the previous sample
+and a full-scale step swings each plate by 1.2 V. The bench now simulates the previous conversion at the opposite
+full scale rather than setting its end state by .ic, which would have to guess the array's share of the
+top-plate capacitance at each corner. That conversion's decisions raise one side's bits, one a cycle, through the
+kit buffers and arolla_cdac_driver, which leave that side's top plate at 1.2(1 - alpha) V (0.051 V at ff_hot,
+0.036 V at ss_cold), and they return low on the edge that starts the measured tracking. On this bench the landed
+switch read 0.065 LSB at ff_hot against 0.085 LSB on the old one, but overstressed its gate (3.4). Gear
+integration with a 0.5 ns maximum step keeps the longer run at 14.0 s at ff_hot, against 11.1 s for the old bench.
+
+3.6 Kick coupling into the gate at ss_cold
+------------------------------------------
+
+With the slower 5 V chain, the kick lifted pgate, and through xmgate's overlap the gate, by 0.13 V about 0.8 ns
+before the cascoded pull-down started at ss_cold. The plates rose with the gate and the switch opened before
+they had settled back, so the sampled error was 0.27 LSB at ss_cold (0.31 LSB with xmgate at W 1). The pull-down
+is now a single 5 V NMOS gated by kick itself, which needs no cascode because it holds the boosted gate (3.0 V at
+ff_hot) within its rating, and xmgate is W 1: 0.24 LSB at ss_cold. Starting the pull-down two stages ahead of the
+kick instead made the gate fight xmgate and gave 0.80 LSB at ff_hot. A 20 fF capacitor on the bottom plate
+changed the error by under 0.02 LSB and was not kept.
+
+At ss, 1.98 V and 0 C (a crossing of the supply and temperature ranges) the same lift took the gate 1.95 V above
+vin just before it fell, 30 mV inside the 1.8 V limit. A 5 fF capacitor from the gate to vssa dilutes the lift and
+lowers the boost by about 2%: 1.87 V there, and 0.15 LSB at ff_hot, but 0.33 LSB at ss_cold against 0.26 LSB
+without it. A 9 fF kick capacitor in place of the 20 fF one gave 0.22 LSB at ss_cold but 0.40 LSB at ff_hot,
+where the weaker kick let the pull-down fight xmgate, so the 20 fF kick was kept.
 
 4 Comparator and trim bank
 ==========================
@@ -221,6 +304,136 @@ other draws from the same seed, and the two sets of offsets share no sample. Tyi
 substrate node to vssa left all six samples tried unchanged to the printed digit. The extracted set holds the
 figure of record, 3.46 mV, above the 3.1 mV that the review's S4 aimed at; the trimmed residual stays at
 2.55 mV worst against 3.5 mV.
+
+4.9 Trim strength over supply and temperature
+---------------------------------------------
+
+A capacitive trim on xp and xn refers to the input as (Id/gm)(dC/C), so its strength follows the pair's
+overdrive while threshold mismatch does not. With the tail a switch whose gate went to vssa, the tail current
+rose with vdda and with temperature, and the trim's swing (trip point at code 0 less that at code 63, mismatch-free
+comparator) moved by up to 25% from its value at 1.8 V and 27 C. The offset bench's nominal run now prints
+trim_range_mv, trim_step_mv and trim_drift from trip points bisected to 8 uV, at the common mode 0.6(1 - alpha) V.
+The attempts are listed below. Every figure comes from the schematic comparator and trim bank with the extracted
+array. Attempt 0 is the landed design and attempt 3 is kept.
+
+1. A low-threshold switch tail (pfet_01v8_lvt, W 0.5, L 0.35, or W 1.25, L 1). Its larger overdrive halves the
+   current's change with supply. The drift was 0.15 at tt and 0.20 at ss_cold, and the range stayed under 14 mV.
+   Not kept.
+2. The tail as a current source (pfet_01v8_lvt, L 1) mirrored from a threshold-over-resistor bias (nfet_01v8
+   W 16, L 1 across res_high_po, about 2 uA), which runs while clkc is low, and a trim unit of 0.075 um. The
+   drift was 0.10 at tt and 0.12 at ss_cold. After an operating point, though, the first comparisons ran with
+   25% less tail current than later ones, and at ff_hot the bisections' first decision fell on the wrong
+   side, so the range read 14.17 mV there. Not kept.
+3. Tail and mirror at L 0.5 (tail W 12) with a 0.3 pF hold capacitor on pbias, a start-up device that is off
+   once the bias runs, and a trim unit of 0.08 um. The same sizes at L 0.35 gave a drift of 0.16, and with a
+   0.03 pF hold capacitor 0.22 at ff_hot, so L 0.5 and 0.3 pF were kept. Kept.
+
+The figures of each attempt are given below. Attempts 0 and 3 are the offset bench's nominal runs
+(`signoff sim signoff/arolla.toml offset --corner C --samples 0`). Attempts 1 and 2 come from a design deck
+that drove the same bench's bisection with 9 steps (31 uV), and give no step.
+
+=======  =======  ===============  ==============  ==========
+Attempt  Corner   trim_range (mV)  trim_step (mV)  trim_drift
+=======  =======  ===============  ==============  ==========
+0        tt       13.54            0.430           0.208
+0        ss_cold  13.83            0.439           0.251
+0        ff_hot   12.84            0.408           0.168
+1        tt       13.54                            0.157
+1        ss_cold  13.17                            0.202
+2        tt       15.79                            0.103
+2        ss_cold  16.17                            0.124
+2        ff_hot   14.17                            0.141
+3        tt       16.35            0.519           0.082
+3        ss_cold  17.37            0.551           0.118
+3        ff_hot   15.11            0.480           0.084
+=======  =======  ===============  ==============  ==========
+
+The limits are a range of at least 14 mV, a step of at most 0.6 mV and a drift of at most 0.20. In attempt 3
+the swing at the four extremes is 28.75 to 32.75 mV at ff_hot against 30.22 mV, 30.64 to 38.64 mV at ss_cold
+against 34.73 mV, and 30.41 to 35.38 mV at tt against 32.70 mV. The largest change at ss_cold is at 1.62 V and
+0 C, -12%.
+
+The bias is self-biased, so its start-up is shown. A second comparator in the comparator bench starts with pbias
+at vdda and +0.5 LSB on its inputs. Its comparisons read 0 until the bias runs, and bias_start_cycles counts
+them: 3 at tt, 8 at ss_cold, 4 at ss_hot and 0 at ff_hot. The first conversion after reset is discarded, so a
+start within the 11 comparisons of one conversion is enough. In reset both ends of the bias are open, so it
+draws no current. Once its clock stops high, the second comparator draws standby_na from 120 ns after the stop:
+33 nA at tt and 441 nA at ff_hot, against 271 nA for the landed comparator at ff_hot. The rest is leakage and
+the hold capacitor still settling. A run of 2 us at tt read 3 nA at its end.
+
+The rows that held before hold with the kept design. The worst trimmed offset, 2.83 mV at ss_cold, compares with
+2.55 mV for the landed design, on other samples. The table below gives the sampled and comparator figures
+(schematic comparator and trim bank, extracted array). offset_trimmed and the untrimmed sigma come from 30
+samples at each corner (`signoff sim signoff/arolla.toml offset --corner C -j 3`).
+
+=========================  ========  ========  ========  ========  ============
+Figure                     tt        ss_cold   ss_hot    ff_hot    Limit
+=========================  ========  ========  ========  ========  ============
+offset_trimmed (mV)        1.45      2.83                1.80      at most 3.5
+untrimmed sigma (mV)       2.85      2.90                2.85      printed
+decision_060 (ns)          4.46      5.58      6.00      3.75      at most 8
+decision_004 (ns)          4.47      4.98      6.08      4.32      at most 8
+comparator power (uW)      20.9      17.7      18.7      26.2
+=========================  ========  ========  ========  ========  ============
+
+The decision at ss_cold went from 7.43 to 5.58 ns, because the bias gives the tail more current at 1.62 V than
+a switch did. Hold, stale reads and wrong decisions are unchanged (18.1 to 18.3 ns, 0 and 0). The new devices
+come before the input pair in the netlist, so the pair takes other mismatch draws from the same seed, as in 4.8,
+and the untrimmed sigma of 2.85 mV against 3.46 mV is a different set of samples, not a better pair. The analog
+power at tt is 22.26 uW against 16.5 uW (convert bench), with convert_typ at 0.8 LSB. The model gives an SNDR of
+60.11 dB at ss_cold (model bench). Its trim step there, taken at 1.62 V and 0 C, is 0.486 mV against
+0.346 mV, because the trim now loses 12% of its strength at that condition instead of 21%.
+
+Over the 30 samples at tt the trimmed residual fits +0.06 times the untrimmed offset at 1.62 V and 0 C and
+-0.05 at 1.98 V and 105 C, with 0.48 mV of scatter, where the landed design gave +-0.24 at ss_cold. At ss_cold
+the fit is still +0.24 at 1.62 V and 0 C (0.87 mV of scatter) and -0.11 at 1.98 V and 105 C, although the
+mismatch-free swing there moves by only -12%. The worst sample, 2.83 mV, lies at that condition. The bias
+starts slowest at ss_cold, so the settling after each operating point (below) is the likely cause, and it is
+not proven.
+
+The nominal run of the offset bench took 52 s with the landed bench and circuit, 96 s with the trim figures
+added and 105 s with the kept circuit (tt, three runs side by side on this machine). The trim figures add 64
+comparisons at 1.8 V and 27 C and 7 more at each extreme. A sampled run took 47 to 48 s a sample (three at a
+time beside other work) and runs the same comparisons as before, so only the circuit's 9% applies to it. At
+the CI means given in 1.5 (35 s alone, 39 s a sample) that adds about 105 core-s for the three nominal runs and 320
+core-s for the 90 samples, and the offset bench's 3,540 core-s become about 3,970 core-s. This is an estimate
+from the runs above, not a CI run.
+
+The design failures met on the way are listed below.
+
+- A bias mirror of regular-threshold PMOS (|Vt| near 1 V) left the resistor's follower in triode at 1.62 V, and
+  the tail current again rose with vdda (35 to 78 uA). The mirror is pfet_01v8_lvt and the follower
+  nfet_01v8_lvt.
+- An open-loop bias, two stacked NMOS diodes fed from vdda with a follower onto the resistor, tracked vdda
+  because the diodes ran in strong inversion, and its node took 2 to 3 ns to rise each cycle. The loop of the
+  threshold-over-resistor bias replaced it.
+- With the bias enabled only while the tail ran, a start-up inverter on the mirror's drain fired at every
+  evaluation, and the tail current climbed over 13 cycles to 100 to 260 uA. The bias now runs for the whole low
+  half.
+- A start-up NMOS from pbias to the resistor's top (W 0.42, L 4, gate on pbias) took more than the ten
+  comparisons of the comparator bench to start the bias at ss_cold, and at 1.98 V its gate-source voltage of
+  about 1 V let it carry more than the 2 uA of the bias, so that it, not the loop, set pbias. It now runs from
+  pbias to biasd (L 1). The bias starts in 8 comparisons at ss_cold, and the device is off once the bias runs.
+  With this device and the bench's later start of the ends (below), the drift went from 0.111 to 0.082 at tt,
+  from 0.131 to 0.118 at ss_cold and from 0.115 to 0.084 at ff_hot.
+- The tail's channel charge moves each time its drain switch opens or closes, which kicks pbias. The bias
+  corrects the kick only while clkc is low, so in a run of conversions the tail current settles about 25%
+  above the value of a DC operating point (tt, comparator bench). The offset bench starts each bisection from an
+  operating point, so its first two or three decisions see the weaker tail, and a bisection that started near
+  the trip point at ff_hot ended on its start value. The nominal run now starts the trim's ends 10 mV out, inside
+  the range. The trim search's single decisions in the sampled runs still see the weaker tail. This stays open: a
+  smaller hold capacitor removed the difference but raised the drift to 0.22.
+
+From an operating point, pbias settles within six comparisons, 18 mV lower at tt and 20 mV lower at ss_cold
+(a deck of the comparator and trim bank clocked for 40 cycles). Six comparisons of warm-up before every
+bisection were tried on a copy of the offset bench for the worst ss_cold sample (sample 20, untrimmed 7.46 mV,
+trimmed 2.83 mV at 1.62 V and 0 C). It found the same trim code and a trimmed offset of 2.80 mV, so the weaker
+first decisions do not set that sample's residual, which is its own offset moving with supply and temperature.
+The warm-up doubled the sample's run time (55 to 104 s) and was not kept.
+
+The figures above were taken before the bias nets (pbias, biastop, biasd, biass, biasbot, tailsrc) had wire
+loads. They now carry 0.1 fF per um of an estimated route like the comparator's other nets, and the figures of
+record are those of the CI run in the datasheet.
 
 5 Top-plate parasitic
 =====================

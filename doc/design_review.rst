@@ -13,8 +13,9 @@ The plan was read against the specification by reviewers who had no part in it. 
 concrete case by hand calculation and from the kit's model files, and the plan was fixed before any circuit was
 drawn. No limit of the specification was eased. A second reading of the plan added the cases X1 and X2. A
 reading of the first cut as built, its netlists, benches and waveforms, added C1 to C6, and a review of the
-orders for the drawn array, the model and the logic's views added S1 to S5. The last column names the test or run that covers each case, or
-says that it is not built yet.
+orders for the drawn array, the model and the logic's views added S1 to S5. A reading of the landed macro, its
+netlists, CI waveforms and single benches, and of the orders for device ratings and power that followed, added
+T1 to T8. The last column names the test or run that covers each case, or says that it is not built yet.
 
 2 Findings
 ==========
@@ -199,4 +200,64 @@ The findings are listed in the table below.
        vin + vdda above the p-substrate, the body of several devices, by design.
      - The row bounds gate-source, gate-drain and drain-source by vdda. Body junctions are printed apart as
        tracking.junction_v and compared with the kit's rating in the design notes.
-     - switch_stress at ff_hot (pending); tracking.junction_v
+     - switch_stress at ff_hot; tracking.junction_v
+   * - T1
+     - serious
+     - The tracking bench started both top plates at 0.04 V with every bottom plate at vref, a state that never
+       occurs. In a conversion the bottom plates return to vref on the edge that starts tracking, so each plate
+       starts from the previous sample and a full-scale step swings the difference by 2.4 V, not 1.2 V.
+     - The bench simulates the previous conversion at the opposite full scale, in both polarities, its bits
+       raised one a cycle through the kit buffers and arolla_cdac_driver and returned low on the edge that
+       starts tracking (design notes, 3.5).
+     - tracking at ss_cold and ss_hot; tracking_droop at ff_hot
+   * - T2
+     - serious
+     - Started from the previous sample, the main switch's gate reached 2.27 V above vin at ff_hot on every
+       falling input, because the boost follows vout while vin lies below it behind 1 kohm. The phase chain's
+       1.8 V inverters overshot their rails at fast edges and the helpers on the boosted nodes carried 2.1 to
+       2.48 V, so switch_stress could not close inside the 1.8 V family.
+     - Tracking starts through a plain 5 V NMOS, and the boost follows after an RC delay in the cell. Every
+       device but the main switch and its follower is a 5 V device. The row is judged per family, 1.98 V over
+       the 1.8 V devices and 5.0 V over the 5 V devices (design notes, 3.3, 3.4 and 3.6).
+     - switch_stress and switch_stress_thick at ff_hot; tracking at ss_cold and ss_hot; the tracking bench at
+       the six crossings
+   * - T3
+     - serious
+     - The trim's strength moved by -22% to +17% over supply and temperature, because a capacitive trim refers
+       to the input as the pair's Id/gm, which followed the switch tail's current. The trimmed residual went as
+       +-0.24 times the untrimmed offset, which put 3.5 mV near 3.4 sigma of the residual.
+     - The tail is a current source mirrored from a threshold-over-resistor bias, which runs only while clkc is
+       low and holds with supply and falls with temperature, and the trim unit grew from 0.06 to 0.08 um.
+       Rows trim_range, trim_step and trim_drift on the offset bench's nominal run (design notes, 4.9).
+     - trim_range, trim_step and trim_drift at tt, ss_cold and ff_hot; offset_trimmed over 30 samples; the
+       bias's start-up in the comparator bench
+   * - T4
+     - serious
+     - Logic power from simulated activity is 129.5 uW (the flow's default activity gave 122 uW), three
+       quarters of it clock, so the whole macro draws about 150 uW against the 60 uW of the product's headline.
+     - Power from a gate-level simulation's activity, the logic restructured and a whole-macro power row.
+     - not built yet; listed in signoff/pending
+   * - T5
+     - serious
+     - The production trim returned code 0 or 63 without a word for a part whose offset lies beyond the trim's
+       range. A rule of "within one code of 512.5" would still pass a +15.5 mV part that then misses 3.5 mV at
+       1.62 V and 0 C.
+     - The procedure refuses a part when the mean code at trim 0 is above 512.5 or that at trim 63 below it.
+     - tests/test_trim.py, parts half a code beyond each end of the range and half a code inside it
+   * - T6
+     - serious
+     - A range of 14 mV and a step of 0.45 mV over 63 steps leave a window of 1.25% that the passive corners
+       alone (+-20%) cannot hold.
+     - The range is held at the trim condition and the step at most 0.6 mV, the main carries included.
+     - trim_range and trim_step at tt, ss_cold and ff_hot
+   * - T7
+     - serious
+     - A 64-code step scan in each of the 93 offset runs would add 27 to 37 minutes to CI.
+     - The trim rows run on the nominal run of each corner alone; the 90 sampled runs do no more than before.
+     - the wall time that .ci/run prints
+   * - T8
+     - minor
+     - A source straight on the bottom plates of the tracking bench would be an ideal source standing in for the
+       drivers.
+     - The bottom plates are driven through arolla_cdac_driver and the kit buffers, as the logic drives them.
+     - tracking

@@ -3,12 +3,12 @@
      --------------------------------------------------------------------------- -->
 # arolla-sar
 
-arolla-sar is a trimmed, fully differential 10-bit SAR ADC hard macro in SKY130 (sky130A, 1.8 V devices). It
-converts at 2 MS/s from a 28 MHz clock within 60 uW of analog and reference power, and serves the on-die
-supply-droop and thermal telemetry of a power manager. Ten bits are resolved in eleven comparisons by the
-generalized non-binary search on a monotonic-switching capacitive DAC of 512 cap_mim_m3_1 units per side, with
-weights J = (210, 147, 76, 40, 20, 8, 6, 3, 1, 1). The redundancy E = (93, 9, 4, 0, 0, 4, 0, 0, 1, 0) absorbs
-early decision errors, and dout = clip(sum D(i) W(i), 0, 1023) with W(i) = 2 J(i+1) and W(10) = 1.
+arolla-sar is a trimmed, fully differential 10-bit SAR ADC hard macro in SKY130 (sky130A, 1.8 V devices, and 5 V
+devices in the sampling switch). It converts at 2 MS/s from a 28 MHz clock within 60 uW of analog and reference
+power, and serves the on-die supply-droop and thermal telemetry of a power manager. Ten bits are resolved in eleven
+comparisons by the generalized non-binary search on a monotonic-switching capacitive DAC of 512 cap_mim_m3_1 units
+per side, with weights J = (210, 147, 76, 40, 20, 8, 6, 3, 1, 1). The redundancy E = (93, 9, 4, 0, 0, 4, 0, 0, 1,
+0) absorbs early decision errors, and dout = clip(sum D(i) W(i), 0, 1023) with W(i) = 2 J(i+1) and W(10) = 1.
 
 ## 1 Block diagram
 
