@@ -238,16 +238,21 @@ def tracking_fraction(held, new, previous):
 # Comparator noise, an estimate from .noise
 # ----------------------------------------------------------------------------
 LATCH_ONSET = 0.4          # xp, xn where the lvt cross-coupled pair starts to conduct
+RUN_IN = 16                # comparisons before the timed one: the tail bias starts in up to 8 and settles in 6
 
 
 def integration_time(corner, common_mode):
-    """Time from clkc falling to the integration nodes reaching the latch's onset, zero input."""
+    """Time from clkc falling to the integration nodes reaching the latch's onset, zero input.
+
+    The comparator first runs RUN_IN comparisons, as in a conversion, because its tail bias
+    starts dead from an operating point taken in reset."""
     start = 5e-9
+    timed = start + RUN_IN * PERIOD
     circuit = "\n".join([
         "vsupply vdda 0 {vdd}",
         "vlogic vddl 0 {vdd}",
         f"vinput input 0 {common_mode:.6g}",
-        f"vclock clksrc 0 pwl(0 {{vdd}} {start:.6g} {{vdd}} {start + EDGE:.6g} 0)",
+        f"vclock clksrc 0 pulse({{vdd}} 0 {start:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
         "rclock clksrc clkin 50",
         "xclock clkin 0 0 vddl vddl clkc sky130_fd_sc_hd__buf_4",
         "xdut input input clkc outp outn xp xn vdda 0 arolla_comparator",
@@ -256,9 +261,9 @@ def integration_time(corner, common_mode):
         "xloadn outn 0 0 vddl vddl bufn sky130_fd_sc_hd__buf_2",
         ".ic v(outp)=0 v(outn)={vdd}",
     ]) + "\n"
-    commands = ["tran 10p 25n",
-                f"meas tran clock_fall when v(clkc)={corner.vdd / 2:.6g} fall=1 > /dev/null",
-                f"meas tran onset when v(xp)={LATCH_ONSET} rise=1 > /dev/null",
+    commands = [f"tran 10p {timed + 20e-9:.6g} 0 20p",
+                f"meas tran clock_fall when v(clkc)={corner.vdd / 2:.6g} fall={RUN_IN + 1} > /dev/null",
+                f"meas tran onset when v(xp)={LATCH_ONSET} rise=1 td={timed:.6g} > /dev/null",
                 "let integration_s = onset - clock_fall",
                 "print integration_s"]
     values = corner.run(f"integration_{common_mode:.3f}", circuit, commands, ["integration_s"])

@@ -435,6 +435,16 @@ The figures above were taken before the bias nets (pbias, biastop, biasd, biass,
 loads. They now carry 0.1 fF per um of an estimated route like the comparator's other nets, and the figures of
 record are those of the CI run in the datasheet.
 
+4.10 Integration time with the bias dead
+----------------------------------------
+
+In the first CI run with the tail bias, the model bench stopped at ss_hot: its integration-time run (arolla/blocks.py)
+let clkc fall once, 5 ns after an operating point taken in reset, where the bias is open and pbias rests near
+vdda, so the tail carried nothing and xp never reached the latch's onset. The run now clocks the comparator for
+16 comparisons, as in a conversion, and times the 17th. The model bench then gave 2.07 ns at 0.6 V at tt (2.0 ns
+before the bias) and 2.81 ns at ss_hot, with an SNDR of 60.0 dB at tt and 60.1 dB at ss_hot (signoff sim, model
+bench, schematic cells, extracted array).
+
 5 Top-plate parasitic
 =====================
 
