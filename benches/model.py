@@ -35,14 +35,23 @@ OFFSET_DRAWS = 30
 
 
 def trimmed(parameters, rng):
-    """The production procedure on the model: trim code and the trip point left at the low common mode."""
+    """The production procedure on the model: trim code, the trip point left at the low common mode,
+    and whether the procedure refused the part.
+
+    A part refused for an offset beyond the trim's range is left at the end of the range that it
+    reads from, so that its figures are still printed, and counted as refused."""
     zero = np.zeros(trim.SAMPLES)
 
     def measure(code):
         return trim.histogram(converter.convert(zero, parameters, code, rng))
 
-    code, _ = trim.search(measure)
-    return code, float(parameters.offset(parameters.common_mode_low, code))
+    try:
+        code, _ = trim.search(measure)
+        refused = False
+    except trim.UntrimmableError as error:
+        print(f"model: {error}", file=sys.stderr)
+        code, refused = error.end, True
+    return code, float(parameters.offset(parameters.common_mode_low, code)), refused
 
 
 def main():
@@ -77,19 +86,21 @@ def main():
     # production trim on a seeded sample of comparator offsets, noise on
     rng = np.random.default_rng(SEED)
     draws = rng.normal(0.0, OFFSET_SIGMA, OFFSET_DRAWS)
-    residuals, codes = [], []
+    residuals, codes, refusals = [], [], 0
     for draw in draws:
         device = replace(parameters, offset_high=parameters.offset_high + draw,
                          offset_low=parameters.offset_low + draw)
-        code, residual = trimmed(device, rng)
+        code, residual, refused = trimmed(device, rng)
         codes.append(code)
         residuals.append(residual)
+        refusals += refused
     print(f"trim_codes_least = {min(codes)}")
     print(f"trim_codes_greatest = {max(codes)}")
     print(f"trimmed_residual_mv = {max(abs(value) for value in residuals) * 1e3:.4f}")
 
     # coherent tone at -1 dB of this corner's full scale, the device without mismatch trimmed
-    code, _ = trimmed(parameters, rng)
+    code, _, refused = trimmed(parameters, rng)
+    print(f"trim_refused = {refusals + refused}")
     cycles = spectrum.coherent_bin(SAMPLES, RATE, TONE)
     amplitude = parameters.full_scale() * 10 ** (LEVEL_DB / 20)
     codes = converter.convert(spectrum.tone(SAMPLES, cycles, amplitude), parameters, code, rng)

@@ -647,6 +647,16 @@ P-side inverter of bus bit 5 (20 units, E = 0) taking its gate from dp6, a copie
 shows 60 units on bit 6 and none on bit 5 of the P side, and the model's SNDR falls from 60.1 to 27.3 dB at tt
 (tests/faults/driver_bit5_gate_on_bit6.patch, model bench).
 
+8.6 A refused part stopped the model bench
+------------------------------------------
+
+Once the production trim refused a part whose offset lies beyond the trim's range, the planted driver fault
+(8.5) no longer failed the sndr row in the faults check of CI: its converter reads code 525 at trim 0 with a
+zero input, the procedure refused it, and the model bench stopped without an SNDR, which the check counts as a
+run that gave no value rather than a failed row. The model bench now leaves a refused part at the end of the range
+that it reads from, prints its SNDR there, and counts the refusals of its 31 parts (the mismatch-free part and the
+30 seeded offsets) as trim_refused, which the row trim_refused holds at zero at every corner.
+
 9 Logic
 =======
 

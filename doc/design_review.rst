@@ -243,7 +243,8 @@ The findings are listed in the table below.
        range. A rule of "within one code of 512.5" would still pass a +15.5 mV part that then misses 3.5 mV at
        1.62 V and 0 C.
      - The procedure refuses a part when the mean code at trim 0 is above 512.5 or that at trim 63 below it.
-     - tests/test_trim.py, parts half a code beyond each end of the range and half a code inside it
+     - tests/test_trim.py, parts half a code beyond each end of the range and half a code inside it; row
+       trim_refused on the model bench at every corner
    * - T6
      - serious
      - A range of 14 mV and a step of 0.45 mV over 63 steps leave a window of 1.25% that the passive corners

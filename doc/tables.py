@@ -54,6 +54,7 @@ ROWS = (
     ("arolla", "trim_range",              "Trim range, half of codes 0 to 63",           "1.8 V, 27 C, no mismatch",              "cells"),
     ("arolla", "trim_step",               "Trim step, mean and main carries",            "1.8 V, 27 C, no mismatch",              "cells"),
     ("arolla", "trim_drift",              "Trim swing drift, supply and temperature",    "1.62 to 1.98 V, 0 to 105 C",            "cells"),
+    ("arolla", "trim_refused",            "Parts refused by the production trim",        "model, 30 offsets of 3.5 mV sigma",     "model"),
     ("arolla", "comparator_decision_060", "Comparator decision, 0.5 LSB at 0.6 V",       "from clkc falling",                     "cells"),
     ("arolla", "comparator_decision_004", "Comparator decision, 0.5 LSB at 0.04 V",      "from clkc falling",                     "cells"),
     ("arolla", "comparator_hold",         "Comparator output hold after clkc rises",     "",                                      "cells"),

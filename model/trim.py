@@ -21,7 +21,13 @@ class StuckError(HistogramError):
 
 
 class UntrimmableError(HistogramError):
-    """The trim's range does not reach the target: the offset lies beyond it."""
+    """The trim's range does not reach the target: the offset lies beyond it.
+
+    end is the trim code at the end of the range that the part reads from, 0 or 63."""
+
+    def __init__(self, message, end):
+        super().__init__(message)
+        self.end = end
 
 
 def whole_numbers(values, what):
@@ -117,7 +123,8 @@ def search(measure, samples=SAMPLES):
     refuse_stuck()
     reason = out_of_range(means)
     if reason:
-        raise UntrimmableError(f"the offset lies beyond the trim's range: {reason}")
+        end = 0 if means[0] > TARGET else (1 << BITS) - 1
+        raise UntrimmableError(f"the offset lies beyond the trim's range: {reason}", end)
     trim = 0
     for bit in reversed(range(BITS)):
         trial = trim | (1 << bit)

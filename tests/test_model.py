@@ -162,3 +162,29 @@ def test_ideal_quantiser_sndr_and_harmonic():
 def test_bad_record_refused(record, cycles):
     with pytest.raises(spectrum.SpectrumError):
         spectrum.analyse(record, cycles)
+
+
+# ----------------------------------------------------------------------------
+# Production trim in the model bench
+# ----------------------------------------------------------------------------
+def model_bench():
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).parent.parent / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+@pytest.mark.parametrize("offset_mv, end", [(-20.0, 0), (20.0, 63), (-3.0, None), (3.0, None)])
+def test_model_bench_trims_or_counts_a_refused_part(offset_mv, end):
+    # 0.45 mV a trim step: +-14.4 mV of range, so 20 mV of either sign lies beyond it
+    part = replace(converter.ideal(0.96), trim_step=0.45e-3, offset_high=offset_mv * 1e-3,
+                   offset_low=offset_mv * 1e-3, noise_high=0.1 * LSB, noise_low=0.1 * LSB)
+    code, residual, refused = model_bench().trimmed(part, np.random.default_rng(3))
+    if end is None:
+        assert not refused and abs(residual) < 0.5e-3
+        assert (code < 32) == (offset_mv < 0)
+    else:
+        assert refused and code == end
+        assert abs(residual) > 5e-3

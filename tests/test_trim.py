@@ -147,8 +147,9 @@ RANGE_HIGH_LSB = STEP_LSB * (63 - trim.CENTRE)
     (-RANGE_HIGH_LSB - 0.5, "trim 63 is 51[12].*below"),   # reads low even at trim 63
 ])
 def test_part_half_a_code_beyond_the_range_refused(offset_lsb, words):
-    with pytest.raises(trim.UntrimmableError, match=words):
+    with pytest.raises(trim.UntrimmableError, match=words) as refused:
         trim.search(converter(offset_lsb, noise_lsb=0.2))
+    assert refused.value.end == (0 if offset_lsb > 0 else 63)
 
 
 @pytest.mark.parametrize("offset_lsb", [-RANGE_LOW_LSB - 0.5, -RANGE_HIGH_LSB + 0.5])
