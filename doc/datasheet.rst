@@ -182,21 +182,28 @@ A higher trim code lowers the comparator's trip point and raises dout. The teste
 A step of the search takes 256 conversions, 128 us at 2 MS/s, so the search takes about 1.2 ms with both ends.
 The model bench runs the same procedure on the model at every corner, with noise on, over 30 seeded comparator
 offsets of 3.5 mV sigma, and prints the trip point left at the common mode of the last comparisons as
-model.trimmed_residual_mv, 0.19 to 0.28 mV over the four corners in the clean-clone CI run at commit 0ab8cb6
-(model). The offset bench holds the trimmed offset of the transistors over supply and
-temperature (row offset_trimmed), with its search decisions made by the same decision function.
+model.trimmed_residual_mv, 0.27 mV at every corner in the clean-clone CI run at commit 8072b17 (model). It counts
+the parts that the procedure refuses as model.trim_refused (row trim_refused), none at any corner in that run. The
+offset bench holds the trimmed offset of the transistors over supply and temperature (row offset_trimmed), with its
+search decisions made by the same decision function. Its nominal run holds the trim's range and step at the trim
+condition and the drift of its swing over supply and temperature (rows trim_range, trim_step and trim_drift),
+because the trimmed offset at another supply or temperature grows by that drift times the untrimmed offset. The
+comparator's tail is biased by a threshold voltage across a poly resistor, which holds the input pair's Id/gm, and
+with it the trim's strength, within 12% over 1.62 to 1.98 V and 0 to 105 C in that run (schematic comparator and
+trim bank, extracted array).
 
 8 Power
 =======
 
-Analog and reference power is the supply current of vdda times its voltage plus vref times the reference
-source's current, averaged over the 16 DC-level conversions of the convert bench at tt, 1.8 V and 27 C (row
-power). The logic power is the routed logic's power at the typical corner from the flow (row power_logic), with every
-net switching 0.1 times a clock cycle. In the clean-clone CI run at commit 0ab8cb6 it was 122 uW (routed
-netlist) against 16.5 uW of analog and reference power (schematic cells, extracted array), so the logic's clock
-tree and registers dominate the macro's total.
-The kit buffers at the logic boundary draw from vddd and are reported apart by the convert bench as
-convert.logic_boundary_uw.
+Analog and reference power is the supply current of vdda times its voltage plus vref times the reference source's
+current, averaged over the 16 DC-level conversions of the convert bench at tt, 1.8 V and 27 C (row power). The
+logic power is the routed logic's power at the typical corner from the flow (row power_logic), with every net
+switching 0.1 times a clock cycle. In the clean-clone CI run at commit 8072b17 it was 122 uW (routed netlist)
+against 22.3 uW of analog and reference power (schematic cells, extracted array), so the logic's clock tree and
+registers dominate the macro's total. The analog and reference power rose from 16.5 uW with the 5 V sampling
+switch, whose boost delay and plain phase add about 0.9 uW a switch, and the comparator's tail bias. The kit
+buffers at the logic boundary draw from vddd and are reported apart by the convert bench as
+convert.logic_boundary_uw, 3.9 uW in the same run.
 
 9 Layout
 ========

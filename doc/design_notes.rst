@@ -98,6 +98,14 @@ against 11 s a corner, and a fourth planted fault on the tracking bench at one c
 and dc_levels about 10% slower for the larger switch, the benches come to about 6,500 core-seconds, and the wall
 time to about 1,100 s.
 
+The projection was short. On a clean clone at commit 8072b17 .ci/run printed a wall time of 1,626 s, of which the
+macro's spec group took 1,249 s and its faults check 341 s. The benches took about 9,400 core-seconds: offset 5,550
+(93 runs, 138 s for the longest nominal run), dc_levels 2,430 (647 s at the slowest corner), convert 430, model 400
+(104 s at the slowest corner, of which the integration-time run's 16 comparisons of warm-up, 4.10, take about a
+minute), comparator 280, dac 160, flow 120, tracking 40. Each run took longer in CI than alone, because all eight
+cores were busy (the offset bench's nominal run 138 s against about 105 s three at a time). CI now stands at 90% of
+its 30 minutes, and the offset and dc_levels benches are where time must be found before anything is added.
+
 2 Bottom-plate drivers
 ======================
 
@@ -656,6 +664,16 @@ zero input, the procedure refused it, and the model bench stopped without an SND
 run that gave no value rather than a failed row. The model bench now leaves a refused part at the end of the range
 that it reads from, prints its SNDR there, and counts the refusals of its 31 parts (the mismatch-free part and the
 30 seeded offsets) as trim_refused, which the row trim_refused holds at zero at every corner.
+
+8.7 Tracking run of the model from a state that never occurs (open)
+-------------------------------------------------------------------
+
+The model's tracking fraction (arolla/blocks.py) is still taken from both top plates set by .ic to the opposite
+full scale with every bottom plate at vref, the state that the tracking bench no longer uses (3.5). It gave
+8.7e-5 at tt and 1.5e-4 at ss_hot with the 5 V switch (model bench), against a sampled error of up to 0.33 LSB on
+the tracking bench, most of which is charge injected at the sampling edge rather than memory of the previous
+sample. The run has not yet been moved to the previous conversion's end state, and the model's tracking error
+may read low by the part of that memory which the bottom plates' return adds.
 
 9 Logic
 =======

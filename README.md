@@ -68,8 +68,8 @@ The macro's views and their state are listed in the table below.
 ## 2 Results
 
 <!-- results table: written by doc/tables.py -->
-The table below gives the worst figure of each row in the clean-clone CI run at commit 0ab8cb6, in which
-`signoff run` judged signoff/arolla.toml (SIGNOFF OPEN) and signoff/cdac_array.toml (SIGNOFF PASS). The capacitor
+The table below gives the worst figure of each row in the clean-clone CI run at commit 8072b17, in which
+`signoff run` judged signoff/arolla.toml (SIGNOFF PASS) and signoff/cdac_array.toml (SIGNOFF PASS). The capacitor
 array is its extracted layout (capacitance only) in every transistor bench, and every other cell is its schematic
 with estimated wire loads. The model, logic and flow rows come from their own benches. Conditions, the spread over
 the corners and the reasons for open rows are in the datasheet's electrical characteristics
@@ -77,28 +77,34 @@ the corners and the reasons for open rows are in the datasheet's electrical char
 
 | Parameter | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| 16 DC levels at trim 32, endpoint error | at most 2 | 0.6667 LSB | tt | met |
-| 16 DC levels after trim, endpoint error | at most 2 | 1 LSB | ss_cold | met |
-| SNDR | at least 56 | 59.78 dB | ff_hot | met |
-| SNDR, stretch | at least 58 (stretch) | 59.78 dB | ff_hot | met (stretch) |
+| 16 DC levels at trim 32, endpoint error | at most 2 | 0.8 LSB | tt | met |
+| 16 DC levels after trim, endpoint error | at most 2 | 0.8 LSB | tt | met |
+| SNDR | at least 56 | 59.61 dB | ff_hot | met |
+| SNDR, stretch | at least 58 (stretch) | 59.61 dB | ff_hot | met (stretch) |
 | Model against transistors, 16 DC levels | at most 1 | 1 LSB | tt | met |
-| Comparator offset after trim | at most 3.5 | 2.547 mV | ss_cold sample 25 | met |
-| Comparator offset before trim, sigma | no limit (stretch) | 3.527 mV | ss_cold, sigma of 30 samples | measured (stretch) |
-| Sampled error of a full-scale step | at most 0.5 | 0.06681 LSB | ss_cold | met |
-| Held-plate droop over 11 cycles | at most 0.25 | 0.0118 LSB | ff_hot | met |
-| Bootstrap device terminal voltage | at most 1.98 | 2.482 V | ff_hot | missed, open |
-| Comparator decision, 0.5 LSB at 0.6 V | at most 8 | 7.428 ns | ss_cold | met |
-| Comparator decision, 0.5 LSB at 0.04 V | at most 8 | 6.326 ns | ss_hot | met |
+| Comparator offset after trim | at most 3.5 | 2.828 mV | ss_cold sample 20 | met |
+| Comparator offset before trim, sigma | no limit (stretch) | 2.906 mV | ss_cold, sigma of 30 samples | measured (stretch) |
+| Sampled error of a full-scale step | at most 0.5 | 0.3295 LSB | ss_cold | met |
+| Held-plate droop over 11 cycles | at most 0.25 | 0.07647 LSB | ff_hot | met |
+| Bootstrap 1.8 V device terminal voltage | at most 1.98 | 1.807 V | ff_hot | met |
+| Bootstrap 5 V device terminal voltage | at most 5 | 2.921 V | ff_hot | met |
+| Trim range, half of codes 0 to 63 | at least 14 | 15.13 mV | ff_hot | met |
+| Trim step, mean and main carries | at most 0.6 | 0.5528 mV | ss_cold | met |
+| Trim swing drift, supply and temperature | at most 0.2 | 0.1184 | ss_cold | met |
+| Parts refused by the production trim | at most 0 | 0 | tt | met |
+| Comparator decision, 0.5 LSB at 0.6 V | at most 8 | 5.982 ns | ss_hot | met |
+| Comparator decision, 0.5 LSB at 0.04 V | at most 8 | 6.065 ns | ss_hot | met |
 | Comparator output hold after clkc rises | at least 10 | 18.11 ns | ff_hot | met |
 | Undecided comparisons read as last decision | at most 0 | 0 | tt | met |
 | Wrong 0.5 LSB decisions | at most 0 | 0 | tt | met |
-| Bottom-plate settling to 0.25 LSB | at most 8 | 4.84 ns | ss_hot | met |
-| Top-plate residue before each comparison | at most 0.25 | 0.009707 LSB | tt | met |
-| Array share of top-plate capacitance | at least 0.93 | 0.9612 | ff_hot | met |
+| Comparisons lost at bias start-up | at most 11 | 8 | ss_cold | met |
+| Bottom-plate settling to 0.25 LSB | at most 8 | 5.06 ns | ss_hot | met |
+| Top-plate residue before each comparison | at most 0.25 | 0.009986 LSB | tt | met |
+| Array share of top-plate capacitance | at least 0.93 | 0.9613 | ff_hot | met |
 | Bit weight error of the drawn array | at most 0.5 | 0.1045 LSB | ff_hot | met |
 | Drawn array, DRC (KLayout, Magic) and LVS (netgen) | zero errors, match | DRC clean, LVS match, 9,975 um2 |  | met |
-| Analog and reference power | at most 60 | 16.49 uW | tt | met |
-| Analog and reference power, stretch | at most 40 (stretch) | 16.49 uW | tt | met (stretch) |
+| Analog and reference power | at most 60 | 22.3 uW | tt | met |
+| Analog and reference power, stretch | at most 40 (stretch) | 22.3 uW | tt | met (stretch) |
 | Logic power | no limit (stretch) | 122.4 uW | tt | measured (stretch) |
 | Logic self-checking bench, failed checks | at most 0 | 0 | tt | met |
 | Unknown outputs after reset | at most 0 | 0 | tt | met |
@@ -107,10 +113,11 @@ the corners and the reasons for open rows are in the datasheet's electrical char
 | Hold slack | at least 0 | 0.268 ns | tt | met |
 <!-- end of results table -->
 
-In the same run the convert bench printed the codes 35, 98, 162, 226, 290, 353, 417, 481, 545, 608, 672, 736,
-799, 863, 927 and 990 for the 16 levels at tt, and the faults check caught all four planted faults (the swapped
-driver bits, the driver's bit 5 on bit 6's gate line, the logic's weight W(9) and the array's shorted strap).
-.ci/run printed a wall time of 968 s on 8 cores. The open rows are listed in signoff/pending.
+In the same run the convert bench printed the codes 34, 98, 162, 226, 289, 353, 417, 481, 545, 609, 672, 736, 800,
+863, 927 and 991 for the 16 levels at tt, and the faults check caught all five planted faults (the swapped driver
+bits, the driver's bit 5 on bit 6's gate line, the sampling switch's boost enabled without its delay, the logic's
+weight W(9) and the array's shorted strap). .ci/run printed a wall time of 1,626 s on 8 cores. No row is open.
+signoff/pending lists the whole-macro and standby power rows, which are not built yet.
 
 ## 3 Commands
 
