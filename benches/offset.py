@@ -332,6 +332,16 @@ def measured(bench, name, code, common_mode, start, span, count, condition=NOMIN
     return value
 
 
+def widened(bench, tag, requests, condition=NOMINAL):
+    """Offsets of a batch of requests; each that ran against its end is measured again, wider."""
+    values = []
+    for (code, common_mode, _, span, count), (value, hit_end) in zip(requests, bench.offsets(tag, requests, condition)):
+        if hit_end:
+            value = measured(bench, f"{tag}_{code}", code, common_mode, value, span, count, condition)
+        values.append(value)
+    return values
+
+
 def main():
     bench = Bench()
     try:
@@ -375,32 +385,25 @@ def report(bench):
 
     # trimmed residual and the trim's reach at the supply and temperature extremes
     trimmed = [bracket[code]]
-    reach_low, reach_high, reach = [], [], {}
+    reach = {}
+    first, last = TRIM_ENDS
     for supply, temperature in EXTREMES:
         condition = (supply, temperature)
-        tag = f"extreme_{supply:g}v_{temperature:g}c"
         reach_start, reach_span = (0.010, 0.016) if nominal else (0.0142, 0.008)
         requests = [(code, common_mode, bracket[code], 0.004, 6),
-                    (0, common_mode, untrimmed + reach_start, reach_span, reach_count),
-                    (63, common_mode, untrimmed - reach_start, reach_span, reach_count)]
-        results = bench.offsets(tag, requests, condition)
-        values = []
-        for (request_code, _, start, span, count), (value, hit_end) in zip(requests, results):
-            if hit_end:
-                value = measured(bench, f"{tag}_{request_code}", request_code, common_mode, value, span, count, condition)
-            values.append(value)
-        trimmed.append(values[0])
-        reach_low.append(values[1])
-        reach_high.append(values[2])
-        reach[condition] = {0: values[1], 63: values[2]}
+                    (first, common_mode, untrimmed + reach_start, reach_span, reach_count),
+                    (last, common_mode, untrimmed - reach_start, reach_span, reach_count)]
+        residual, at_first, at_last = widened(bench, f"extreme_{supply:g}v_{temperature:g}c", requests, condition)
+        trimmed.append(residual)
+        reach[condition] = {first: at_first, last: at_last}
 
     print(f"alpha = {alpha:.5f}")
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"offset_060_mv = {offset_060 * 1e3:.4f}")
     print(f"trim_code = {code}")
     print(f"trimmed_max_mv = {max(abs(value) for value in trimmed) * 1e3:.4f}")
-    print(f"range_low_mv = {min(reach_low) * 1e3:.4f}")
-    print(f"range_high_mv = {max(reach_high) * 1e3:.4f}")
+    print(f"range_low_mv = {min(ends[first] for ends in reach.values()) * 1e3:.4f}")
+    print(f"range_high_mv = {max(ends[last] for ends in reach.values()) * 1e3:.4f}")
     if nominal:
         drift, _ = trim_drift(trips, reach)
         for supply, temperature in EXTREMES:
@@ -419,14 +422,11 @@ def trim_trips(bench, common_mode, untrimmed):
     point. The carries start from a straight line between the ends, so a short search reaches
     the same resolution as the ends' longer one."""
     ends = [(code, common_mode, untrimmed + sign * 0.010, 0.016, 11) for code, sign in zip(TRIM_ENDS, (1, -1))]
-    trips = {}
-    for (code, *_), (value, hit_end) in zip(ends, bench.offsets("trim_ends", ends)):
-        trips[code] = measured(bench, f"trim_end_{code}", code, common_mode, value, 0.016, 11) if hit_end else value
+    trips = dict(zip(TRIM_ENDS, widened(bench, "trim_ends", ends)))
     slope = (trips[TRIM_ENDS[1]] - trips[TRIM_ENDS[0]]) / (TRIM_ENDS[1] - TRIM_ENDS[0])
     codes = [code for pair in TRIM_CARRIES for code in pair]
     requests = [(code, common_mode, trips[TRIM_ENDS[0]] + slope * code, 0.002, 8) for code in codes]
-    for (code, *_), (value, hit_end) in zip(requests, bench.offsets("trim_carries", requests)):
-        trips[code] = measured(bench, f"trim_carry_{code}", code, common_mode, value, 0.002, 8) if hit_end else value
+    trips.update(zip(codes, widened(bench, "trim_carries", requests)))
     return trips
 
 
