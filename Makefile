@@ -7,9 +7,20 @@ BUILD   := build
 LOGIC   := $(BUILD)/arolla_sar_top.so
 RTL     := rtl/arolla_sar_top.v rtl/arolla_sar.sv
 
-.PHONY: all logic array tables sim test pytest signoff clean layout layout_plot crossings results plots flow
+.PHONY: all setup logic array tables sim test pytest signoff clean layout layout_plot crossings results \
+        plots flow cell_energy
 
 all: logic
+
+# Python packages of requirements.txt, installed once for each change of the list
+SETUP := $(BUILD)/setup.done
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p $(BUILD)
+	touch $@
 
 # d_cosim library
 # vlnggen writes into the current folder and names the library after the .v top.
@@ -17,7 +28,7 @@ all: logic
 logic: $(LOGIC)
 	mkdir -p $(BUILD)/icarus
 	for bench in benches/logic/*_tb.sv; do \
-	  iverilog -g2012 -o $(BUILD)/icarus/$$(basename $$bench .sv).vvp $$bench $(RTL) || exit 1; \
+	  iverilog -g2012 -I benches/logic -o $(BUILD)/icarus/$$(basename $$bench .sv).vvp $$bench $(RTL) || exit 1; \
 	done
 
 $(LOGIC): $(RTL)
@@ -37,21 +48,25 @@ tables:
 	$(PYTHON) design/gmid.py
 	$(PYTHON) design/switch_tables.py
 
-# 16 DC levels at typical
-sim: logic layout
+# 16 DC levels and the whole macro's power at typical
+sim: setup logic layout flow
 	$(SIGNOFF) sim signoff/arolla.toml convert --corner tt
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+signoff: setup logic layout flow
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: pytest signoff
+# The logic, the array's GDS, the unit tests and the flow run side by side, then every
+# configuration is signed off.
+test: setup
+	$(MAKE) --no-print-directory -j 4 logic layout pytest flow
+	$(MAKE) --no-print-directory signoff
 
 # crossings of the specification's ranges, outside CI
 # Each bench at each crossing, four runs at a time, each in its own folder. The table
@@ -72,7 +87,7 @@ crossings: logic layout
 	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
 
 # drawn CDAC array and its plot for the datasheet
-layout:
+layout: setup
 	$(PYTHON) layout/arolla_cdac_array.py $(BUILD)/layout/arolla_cdac_array.gds
 
 layout_plot: layout
@@ -82,15 +97,28 @@ layout_plot: layout
 # LABEL names the run, e.g. LABEL="the clean-clone CI run at commit 7f4d3b8".
 RUNS ?= $(BUILD)/signoff
 
-results:
+results: setup
 	$(PYTHON) doc/tables.py --label "$(LABEL)" $(RUNS)/arolla $(RUNS)/cdac_array
 
-plots:
+plots: setup
 	$(PYTHON) doc/plots.py $(RUNS)/arolla
 
 # SAR logic through the stock OpenROAD flow, into build/flow
-flow:
-	flow/run.sh $(BUILD)/flow
+# The run's stamp, written last, is its target; the log is printed only when it fails.
+FLOW_SOURCES := rtl/arolla_sar.sv flow/config.mk flow/arolla_sar.sdc flow/report.tcl flow/cts_post.tcl \
+                flow/run.sh
+FLOW_STAMP   := $(BUILD)/flow/sources.sha256
+
+flow: $(FLOW_STAMP)
+
+$(FLOW_STAMP): $(FLOW_SOURCES)
+	mkdir -p $(BUILD)
+	flow/run.sh $(BUILD)/flow > $(BUILD)/flow.log 2>&1 || { tail -40 $(BUILD)/flow.log; exit 1; }
+	@echo "flow: routed into $(BUILD)/flow, log in $(BUILD)/flow.log"
+
+# switching energy of a few kit cells from Liberty, schematic and extracted layout, outside CI
+cell_energy: setup
+	$(PYTHON) design/cell_energy.py $(BUILD)/cell_energy
 
 clean:
 	rm -rf $(BUILD)

@@ -1,24 +1,29 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# flow.py  stock OpenROAD flow of the SAR logic and its figures
+# flow.py  figures of the routed SAR logic from build/flow
 # ----------------------------------------------------------------------------
-"""Command bench. Runs flow/run.sh into $SIGNOFF_DIR/flow, or build/flow when run by hand,
-and prints the routed logic's figures from the flow's reports.
+"""Command bench. Reads the figures of the stock OpenROAD flow's run in build/flow, which
+`make flow` builds, and fails unless that run was built from the sources now checked out.
 
 Slack comes from the corner report that flow/report.tcl writes on the flow's routed
 database and parasitics, and must agree with the flow's own final metrics. Routing and
-antenna violations come from the detailed router's metrics.
+antenna violations come from the detailed router's metrics. The logic's power comes from
+a gate-level run of the routed netlist (arolla.logic_power).
 """
 
 import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from arolla.logic_power import LogicPowerError, check_sources, measure   # noqa: E402
+
+FLOW = ROOT / "build" / "flow"
 DESIGN = Path("sky130hd", "arolla_sar", "base")
 CORNERS = ("slow", "fast")
 LOOP_OUTPUTS = ["samp", "clkc"] + [f"{bus}[{bit}]" for bus in ("dp", "dn") for bit in range(10)]
@@ -156,20 +161,12 @@ def clock_to_output(found):
 # ----------------------------------------------------------------------------
 # Power
 # ----------------------------------------------------------------------------
-def total_power_uw(body):
-    """Total of a report_power table, in uW."""
-    if "(Watts)" not in body:
-        raise ReportError("the power table does not say that it is in watts")
-    rows = [row for row in table_rows(body, r"Group\s+Internal\s+Switching") if row.startswith("Total")]
-    if len(rows) != 1:
-        raise ReportError(f"the power table has {len(rows)} Total rows")
-    fields = rows[0].split()
-    if len(fields) != 6 or not fields[5].endswith("%"):
-        raise ReportError(f"power row '{rows[0]}' is not 'Total internal switching leakage total share'")
-    parts = [number(field, "power") for field in fields[1:5]]
-    if abs(sum(parts[:3]) - parts[3]) > 0.01 * abs(parts[3]) + 1e-12:
-        raise ReportError(f"power row '{rows[0]}' does not add up")
-    return parts[3] * 1e6
+def no_power_claim(found):
+    """The corner report leaves power to the gate-level run."""
+    titles = [title for title in found if "power" in title.lower()]
+    if titles:
+        raise ReportError(f"the corner report holds {', '.join(titles)}, a power at default activity; "
+                          "run `make flow`")
 
 
 # ----------------------------------------------------------------------------
@@ -208,26 +205,16 @@ def agree(name, corner_report, flow_metric):
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
-def run_flow(work):
-    work.mkdir(parents=True, exist_ok=True)
-    log = work / "flow.log"
-    with open(log, "w") as output:
-        done = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], cwd=ROOT,
-                              stdout=output, stderr=subprocess.STDOUT)
-    if done.returncode:
-        tail = "".join(log.read_text().splitlines(keepends=True)[-20:])
-        raise ReportError(f"flow/run.sh exited with {done.returncode}; see {log}\n{tail}")
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
-    work = Path(folder, "flow") if folder else ROOT / "build" / "flow"
-    run_flow(work)
+    work = Path(folder, "logic_power") if folder else ROOT / "build" / "flow_bench"
+    check_sources(FLOW)
 
-    logs, reports, results = (work / part / DESIGN for part in ("logs", "reports", "results"))
+    logs, reports, results = (FLOW / part / DESIGN for part in ("logs", "reports", "results"))
     route = metrics(logs / "5_2_route.json")
     final = metrics(logs / "6_report.json")
     found = sections(read(reports / "7_corners.rpt"))
+    no_power_claim(found)
 
     # tie cells need padding that this flow does not give them
     ties = read(results / "6_final.v").count("sky130_fd_sc_hd__conb_1 ")
@@ -242,11 +229,11 @@ def main():
     agree("worst setup slack", setup_worst, metric(final, "finish__timing__setup__ws"))
     agree("worst hold slack", hold_worst, metric(final, "finish__timing__hold__ws"))
     delay, port = clock_to_output(found)
-    power = total_power_uw(section(found, "typ power"))
     cells = metric(final, "finish__design__instance__count__stdcell", int)
     area = metric(final, "finish__design__instance__area__stdcell")
     die = metric(final, "finish__design__die__area")
     utilization = metric(final, "finish__design__instance__utilization")
+    power = measure(FLOW, work)
 
     for corner in CORNERS:
         for check in ("setup", "hold"):
@@ -262,7 +249,13 @@ def main():
     print(f"setup_slack_ns = {setup_worst:.3f}")
     print(f"hold_slack_ns = {hold_worst:.3f}")
     print(f"clock_to_output_ns = {delay:.3f}")
-    print(f"logic_power_uw = {power:.2f}")
+    print(f"logic_power_uw = {power['total_uw']:.2f}")
+    print(f"logic_clock_tree_uw = {power['clock_tree_uw']:.2f}")
+    print(f"logic_registers_uw = {power['registers_uw']:.2f}")
+    print(f"logic_rest_uw = {power['rest_uw']:.2f}")
+    print(f"logic_clock_port_uw = {power['clock_port_uw']:.2f}")
+    print(f"logic_data_ports_uw = {power['data_ports_uw']:.2f}")
+    print(f"logic_conversions = {power['conversions']}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.1f}")
     print(f"die_area_um2 = {die:.1f}")
@@ -273,6 +266,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (OSError, ReportError) as error:
+    except (OSError, ReportError, LogicPowerError) as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

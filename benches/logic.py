@@ -61,7 +61,8 @@ def main():
     try:
         for bench, names in BENCHES.items():
             binary = folder / f"{bench}.vvp"
-            run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / f"benches/logic/{bench}.sv"),
+            run(["iverilog", "-g2012", "-I", str(ROOT / "benches/logic"), "-o", str(binary),
+                 str(ROOT / f"benches/logic/{bench}.sv"),
                  *map(str, RTL)], folder / f"{bench}.compile.log")
             text = run(["vvp", "-n", str(binary)], folder / f"{bench}.log")
             counts = parse_counts(text, names)

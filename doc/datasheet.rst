@@ -50,19 +50,19 @@ outside, so no stability figure applies.
 
 The macro's pins are listed in the table below.
 
-=============  =========  ===========================================================================
+=============  =========  =======================================================================================
 Pin            Direction  Function
-=============  =========  ===========================================================================
+=============  =========  =======================================================================================
 vinp, vinn     input      differential input, 0 to 1.2 V each about 0.6 V; full scale +-1.2 alpha V
 vref           input      1.2 V reference, decoupled inside the macro
 clk            input      28 MHz clock, 14 cycles a conversion
-rst_n          input      synchronous reset, active low, at least two cycles
+rst_n          input      synchronous reset, active low, at least two cycles; changes within 10 ns of clk rising
 trim[5:0]      input      static comparator offset trim, offset binary, 32 at the centre
 dout[9:0]      output     output code, 0 to 1023
 valid          output     high for one cycle at the end of every conversion
 vdda, vssa     supply     analog supply, 1.62 to 1.98 V: switches, comparator, trim bank
 vddd, vssd     supply     logic supply, as vdda: SAR logic and the kit buffers at its boundary
-=============  =========  ===========================================================================
+=============  =========  =======================================================================================
 
 3 Operating conditions
 ======================
@@ -134,6 +134,9 @@ plates settle to 0.25 LSB within 8 ns (rows dac_settle and convert_settling). In
 clock path, its decision (at most 8 ns for 0.5 LSB) and the path back to the logic take at most 14 ns. The
 comparator clears its latch when clkc falls, so an undecided comparison reads 0, and it holds its decision for
 at least 10 ns after clkc rises (row comparator_hold). After reset, valid stays low for the first conversion.
+The outputs reach their reset values by the second rising edge with rst_n low. rst_n must change within 10 ns
+after clk rises (its input delay in the SDC), because it also opens the sequencer's clock gates, which may
+change only while clk is high.
 
 6 Sampling switch
 =================
@@ -195,15 +198,37 @@ trim bank, extracted array).
 8 Power
 =======
 
-Analog and reference power is the supply current of vdda times its voltage plus vref times the reference source's
-current, averaged over the 16 DC-level conversions of the convert bench at tt, 1.8 V and 27 C (row power). The
-logic power is the routed logic's power at the typical corner from the flow (row power_logic), with every net
-switching 0.1 times a clock cycle. In the clean-clone CI run at commit 8072b17 it was 122 uW (routed netlist)
-against 22.3 uW of analog and reference power (schematic cells, extracted array), so the logic's clock tree and
-registers dominate the macro's total. The analog and reference power rose from 16.5 uW with the 5 V sampling
-switch, whose boost delay and plain phase add about 0.9 uW a switch, and the comparator's tail bias. The kit
-buffers at the logic boundary draw from vddd and are reported apart by the convert bench as
-convert.logic_boundary_uw, 3.9 uW in the same run.
+The macro's power at 2 MS/s is the sum of three parts, at tt, 1.8 V and 27 C (row power_macro, at most 60 uW):
+
+- analog and reference power, the supply current of vdda times its voltage plus vref times the reference
+  source's current, averaged over the 16 DC-level conversions of the convert bench (row power; schematic cells,
+  extracted array);
+- the kit buffers at the logic boundary, vddd's current over the same conversions (convert.logic_boundary_uw);
+- the SAR logic, from a gate-level run of the routed netlist over 40 conversions after reset, its switching
+  activity read by OpenSTA at the typical Liberty with the routed parasitics, and the nets that input ports drive
+  added (row power_logic; routed netlist).
+
+The convert bench's post script forms the sum from its own deck's window and its own run of the routed logic.
+In the run named below the parts were:
+
+=================================================  ===========
+Part                                               Power (uW)
+=================================================  ===========
+Analog and reference (vdda and vref)               22.3
+Kit buffers at the logic boundary (vddd)           3.90
+SAR logic (vddd): clock gates, clk net             9.19
+SAR logic (vddd): registers                        8.61
+SAR logic (vddd): decoding, decision, adder        12.88
+Whole macro                                        56.9
+=================================================  ===========
+
+Figures from `signoff sim signoff/arolla.toml convert --corner tt` and `signoff sim signoff/arolla.toml flow
+--corner tt` on the sources of the commit that added this table (schematic cells, extracted array, routed
+logic); the README's results table gives the same rows from the clean-clone CI run. The logic clocks only what
+changes: a Johnson counter whose registers are clocked on their own two edges of a conversion, one clock gate a
+bit register pair, and no clock tree, which took it from 132.8 uW to 30.68 uW (design notes, 9.7). It misses
+its stretch of 30 uW. The analog and reference power rose from 16.5 uW with the 5 V sampling switch, whose boost
+delay and plain phase add about 0.9 uW a switch, and the comparator's tail bias.
 
 9 Layout
 ========
@@ -218,7 +243,29 @@ below.
 .. image:: arolla_cdac_array.png
    :width: 70%
 
-10 Not characterised
+10 Behavioural view
+===================
+
+views/arolla_adc.sv is a SystemVerilog model of the whole macro for integrators' simulations. It has the macro's
+pins, with vinp, vinn, vref and the four supplies as real ports (Icarus accepts them with -g2012), and instantiates
+the SAR logic of rtl/arolla_sar.sv unchanged, so that the sequence, the sampling instant, valid and the first
+conversion after reset are the macro's own. Around the logic it holds an ideal array, whose top-plate difference
+is taken when samp falls and moved by alpha vref J / 512 for each bit that dp or dn switches, and a comparator
+that clears its latch when clkc falls and sets it DECISION_DELAY later (5 ns, parameter) from the residue against
+a trip point of -(trim - 32) TRIM_STEP (0.52 mV a code, parameter). ALPHA (default 1.0) is the array's share of
+the top-plate capacitance. The code is then ceil(x / alpha) + 512, clipped to 0 and 1023, for an input of x
+nominal LSB at trim 32.
+
+dout and valid are unknown while vdda, vddd or vref lies outside its operating range, and after vddd returns
+until rst_n has been low for two rising edges of clk. The view draws no current and has no noise, offset or
+tracking error: it is for the sequence and the code, not for power or accuracy.
+
+tests/test_behavioural_view.py runs it in Icarus with seeded inputs at alpha 1 and 0.966, at trims 0 and 63 and
+with supplies out of range, and checks every code against the conversion model's ideal converter on the same
+inputs, one valid pulse a conversion, no valid for the first conversion after reset, and no unknown output after
+reset.
+
+11 Not characterised
 ====================
 
 The following are not characterised or not drawn.

@@ -106,6 +106,14 @@ minute), comparator 280, dac 160, flow 120, tracking 40. Each run took longer in
 cores were busy (the offset bench's nominal run 138 s against about 105 s three at a time). CI now stands at 90% of
 its 30 minutes, and the offset and dc_levels benches are where time must be found before anything is added.
 
+Before the run that followed the logic's restructuring, the CI time was projected from single runs. The flow no
+longer runs inside the flow bench, which now reads build/flow and its gate-level run in about 2 s; `make flow`
+takes 100 to 140 s of wall time on two threads, and `make test` runs it beside the logic's build, the array's
+GDS and pytest (about 15 s), so the sign-off starts about 60 s later than before, while the macro's spec group
+loses the flow bench's 120 s from its pool. The convert bench's post script adds a gate-level run of about 2 s
+at tt, and the new unit tests (logic power, cell energy, behavioural view) about 8 s. The projection is 1,626 s
+plus about 60 s, some 1,690 s, or 94% of the 30 minutes.
+
 2 Bottom-plate drivers
 ======================
 
@@ -714,3 +722,133 @@ outside CI, once as committed and once on a copy whose d_cosim delay was 2.064 n
 included (signoff sim, schematic cells, extracted array). Both gave the same 16 codes, 38 to 987, and 0.6 LSB of
 endpoint error. The residue still moving before each comparison grew from 0.019 to 0.030 LSB against 0.25 LSB,
 because the bottom plates start later in the high half cycle.
+
+The restructured logic's slowest loop output is dp[6] at 1.786 ns (flow bench at the sources of this text), below
+the 2.064 ns run above.
+
+9.5 Logic power from a gate-level run
+-------------------------------------
+
+The flow first reported the logic's power at a default activity of 0.1 on every net: 122.4 uW for the logic of
+one free-running clock. The flow bench now takes it from a gate-level run instead (arolla/logic_power.py): the
+routed netlist in Icarus with the kit's functional cell models, reset and then 40 conversions dumped whole, with
+a comparator that answers each comparison from a seeded code sequence
+(benches/logic/arolla_sar_gate_tb.sv), read by OpenSTA (read_vcd, report_power at the typical Liberty with the
+routed SPEF). On that logic it read 132.8 uW: clock tree 44.6, registers 60.7, the rest 27.5. Four faults of the
+reading were met and mended on the way.
+
+- report_power gives each instance the switching power of the net that it drives, so a net driven by an input
+  port counts nowhere. The clk net, 53 fF on the restructured logic, is worth C V2 f = 4.8 uW. The script adds
+  the port nets from their routed and pin capacitance and the dump's toggle rate, clk's to the clock tree and
+  the others to the rest.
+- OpenSTA gives every clock pin the clock's rate whatever the dump says, which over-counts a gated register.
+  The script reads back every pin's activity as the power used it and fails unless it matches the dump within
+  0.1%. A copy whose counter registers had an asynchronous clear failed this check on one gated clock, which
+  OpenSTA took for the clock itself; the final logic passes it on every pin.
+- OpenSTA misread a vector value shorter than its width, which Icarus writes with leading zeros left out; the
+  script writes a copy of the dump with every value at full width.
+- Icarus's UNIT_DELAY delays only the kit's flip-flops and latches, so a gated clock could race its data; the
+  bench checks every code against the ideal converter and fails on a wrong or unknown one.
+
+The dump's clock period must equal the SDC's, and its window must hold whole conversions after reset; the
+script checks both.
+
+9.6 Kit cell energies against the extracted cells
+-------------------------------------------------
+
+The power rests on the kit's Liberty energies. design/cell_energy.py (`make cell_energy`, 26 s, outside CI)
+compares three cells clocked at 28 MHz with their data held, as a gated register sees it, in three views: the
+Liberty's internal energies and pin capacitances, ngspice on the kit's schematic cell SPICE, and ngspice on the
+cell's layout extracted by Magic from the kit's GDS. Energies are a clock cycle, input drive included.
+
+==================  =======  =========  ======
+Cell                Liberty  schematic  layout
+==================  =======  =========  ======
+dfxtp_1, D low      46.0     22.2       49.6
+and2_1, B low       5.3      2.7        4.3
+and2_1, B high      35.0     27.4       36.9
+dlclkp_1, GATE low  39.5     21.7       41.3
+==================  =======  =========  ======
+
+The Liberty reads within 7% of the extracted layout for the register and the clock gate, low by 4 to 7%, while
+the schematic SPICE, which has no junction areas or wiring, reads 45 to 74% of it. So the Liberty energies stand
+for the logic's power, and a transistor run of the routed netlist from the schematic cells would read about half.
+The small and2_1 with its clock blocked reads 5.3 fJ by Liberty against 4.3 fJ extracted.
+
+9.7 The logic restructured for power
+------------------------------------
+
+At 28 MHz each register on the free-running clock cost about 1.2 uW at its clock pin whether or not it changed,
+and the stock clock tree as much again. The logic now clocks only what changes.
+
+- Sequencer: a Johnson counter of seven registers in place of four binary ones. Each of its 14 states decodes
+  from two neighbouring registers, and each register changes on two edges of a conversion, so each has its own
+  clock gate that opens only on those edges (and on every edge in reset).
+- Bit registers: one gate a bit, opened for the one edge that loads it; the registers are cleared
+  asynchronously from compare. samp and compare share one gate, dout, seen and idle one, valid one. The comparator
+  clock keeps its own gate.
+- Decision: passed to the bit registers in four groups, each only during its own comparisons, so that a toggle
+  loads a few data pins rather than twenty.
+- Code: the adder sees dp only in the last cycle, so that it switches twice a conversion.
+- Flow: no clock tree (flow/cts_post.tcl takes out the buffers that clock-tree synthesis places; the clk port's
+  driver drives the 20 gates and the comparator clock's gate), and no port buffers (DONT_BUFFER_PORTS, since the
+  macro's kit buffers sit at every port). The Gray counter of the earlier copies needed SYNTH_ARGS = -nordff,
+  without which synthesis read its successor table as a ROM and kept a second set of its registers; the
+  Johnson counter has no table, and routed to the same 30.68 uW with and without it, so the option is gone.
+
+Every gate is an OR of clk and the inverted enable (sky130_fd_sc_hd__or2b_1, named in rtl/ so that synthesis
+keeps it): its output rises with clk after a low half in which the enable was high. The enables come from
+registers on the same unbuffered clk net, which change a clock-to-output delay after clk rises, while every gate
+is masked; so the gated clocks are free of glitches by construction. The counter's enables also take rst_n,
+which the SDC allows to change only in the first 10 ns after clk rises. Should it fall in the low half instead,
+the counter's gates open, which makes no edge before clk rises. Should it rise there, the counter is at zero
+after at least two edges of reset, so the gates of registers 1 to 6 close with an edge that loads the zero they
+hold, and register 0's gate, whose shift input is one, stays open. dp, dn
+and samp come straight from registers and clkc from the comparator clock's gate, so no signal that reaches a
+bottom-plate driver passes through decoding logic. OpenSTA's gating check on the OR gates pairs the enable with
+the wrong clock edge (slack about 36 ns), so the construction above, not that check, is the argument.
+
+The attempts below were measured with `python3 -m arolla.logic_power` on copies routed by flow/run.sh, each
+with the same gate-level bench, in the order tried. All are routed netlists read at the typical Liberty.
+
+=================================================================  ==========  =====  =====  =====  =====
+Logic                                                              Total (uW)  Clock  Regs   Rest   clk
+=================================================================  ==========  =====  =====  =====  =====
+one free-running clock, stock clock tree of clkbuf_4 and clkbuf_8  132.8       44.6   60.7   27.5   --
+Gray counter of 4 registers, 13 gates, no tree                     34.32       7.36   12.85  14.11  4.82
+the same, placement density 0.75 (0.55 above)                      34.39       7.19   12.94  14.26  4.75
+the same, placement density 0.90                                   35.10       7.61   13.03  14.46  4.93
+decision in 2 groups                                               34.33       7.58   12.32  14.43  4.96
+decision in 4 groups                                               33.60       7.38   11.81  14.41  4.84
+decision in 4 groups, gates of or2_1 with inverted enables         33.76       7.29   11.93  14.54  4.67
+4 groups, counter registers gated by their change, rst_n in gate   33.29       8.88   8.25   16.17  5.21
+Johnson counter of 7 registers, each gated by its change           31.51       9.36   9.17   12.98  5.82
+Johnson counter, decision in 4 groups (final)                      30.68       9.19   8.61   12.88  5.67
+Johnson counter, decision in 5 groups                              31.02       9.73   8.20   13.09  6.23
+=================================================================  ==========  =====  =====  =====  =====
+
+The clk column is the clk port's net, included in the clock column. Placement density moved the total by less
+than a microwatt, the spread to be expected of any one route. Gating the Gray counter's registers by their change
+cut the registers by 3.6 uW but added 3.2 uW of decoding, because each register's change depends on all four;
+the Johnson counter's change and state decode take two registers each. Two earlier Gray copies whose counter gates
+opened on a register's ones as well as its changes, one without rst_n in the enable and one with it only where a
+register held a one, never left the unknown state in the gate-level run: with the registers unknown so were
+their gates' enables, and the kit's register models keep an unknown when clocked from an unknown edge. Opening
+every counter gate while rst_n is low mends that, and rst_n then clears the counter on the first edge.
+
+The final logic draws 30.68 uW: the clk net 5.67, the 20 clock gates 2.50, the 7 counter registers 3.03 (about
+0.25 uW each at their clock pins, two edges a conversion), the other 35 registers 5.58, the decision's two gates
+and its eight group gates 3.06, the comparator clock's gate 1.01, and the decoding, the adder, the buffers that
+placement added and the port nets the rest (per-instance report_power on the final run). The stretch row's 30 uW
+is missed by 0.68 uW. The clk net and the registers' clock pins, the largest parts left, grow with every gate
+and register; fewer gated groups for the code registers, or a clk net drawn shorter in the macro's layout, are
+the next levers, not tried. Reset behaviour is that of the earlier logic: outputs reach their reset values by
+the second rising edge with rst_n low, and the first conversion after reset is not flagged valid.
+
+9.8 A vector driven from several gated always blocks
+----------------------------------------------------
+
+The first gated logic wrote dp[9 - k] and dn[9 - k] from one always_ff a bit, each on its own gated clock.
+Icarus and Yosys read it, but vlnggen's Verilator stopped on MULTIDRIVEN (a signal driven from blocks with
+different clocks), so `make logic` failed. Each bit now keeps its pair of registers in its own generate scope,
+and dp and dn are assigned from them.

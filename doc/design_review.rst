@@ -15,7 +15,7 @@ drawn. No limit of the specification was eased. A second reading of the plan add
 reading of the first cut as built, its netlists, benches and waveforms, added C1 to C6, and a review of the
 orders for the drawn array, the model and the logic's views added S1 to S5. A reading of the landed macro, its
 netlists, CI waveforms and single benches, and of the orders for device ratings and power that followed, added
-T1 to T8. The last column names the test or run that covers each case, or says that it is not built yet.
+T1 to T8. A reading of the logic's power, its measurement and the set-up of a fresh machine added U1 to U3. The last column names the test or run that covers each case, or says that it is not built yet.
 
 2 Findings
 ==========
@@ -236,7 +236,7 @@ The findings are listed in the table below.
      - Logic power from simulated activity is 129.5 uW (the flow's default activity gave 122 uW), three
        quarters of it clock, so the whole macro draws about 150 uW against the 60 uW of the product's headline.
      - Power from a gate-level simulation's activity, the logic restructured and a whole-macro power row.
-     - not built yet; listed in signoff/pending
+     - U1 and U2 below; power_logic and power_macro on the flow and convert benches at tt
    * - T5
      - serious
      - The production trim returned code 0 or 63 without a word for a part whose offset lies beyond the trim's
@@ -262,3 +262,28 @@ The findings are listed in the table below.
        drivers.
      - The bottom plates are driven through arolla_cdac_driver and the kit buffers, as the logic drives them.
      - tracking
+   * - U1
+     - serious
+     - flow.logic_power_uw came from a default activity of 0.1 on every net (122 uW). Read from a gate-level run
+       it was 132.8 uW, and OpenSTA's own propagation through a clock gate over-counts a gated design, so no
+       figure of a gated logic could be trusted.
+     - The flow bench reads the logic's power from the routed netlist's gate-level run (40 conversions after
+       reset, seeded comparator) through read_vcd and report_power at the typical Liberty and SPEF, adds the
+       nets that input ports drive, and fails unless every pin's activity matches the dump (design notes, 9.5
+       and 9.6). The logic was restructured to 30.68 uW (9.7).
+     - flow (power_logic, power_logic_stretch); tests/test_logic_power.py on recorded reports and dumps
+   * - U2
+     - serious
+     - The macro's own total was nowhere: analog and reference power (22.3 uW), the kit buffers at the logic
+       boundary (3.9 uW) and the logic were reported apart, so the product's 60 uW was not checked.
+     - Row power_macro at tt, at most 60 uW: the convert bench's post script adds its deck's analog, reference
+       and boundary power over the 16 conversions to the routed logic's power from its own gate-level run.
+     - convert (power_macro) at tt; tests/test_waveform.py for the sum
+   * - U3
+     - minor
+     - On a fresh machine `make sim` failed: it builds the array with gdstk and reads waveforms with numpy, and
+       only .ci/run installed them.
+     - `make setup` installs requirements.txt once for each change of the list; sim, pytest, layout, results and
+       plots depend on it, and .ci/run reaches it through `make test`. The flow is a file target that `make sim`
+       and `make signoff` depend on, run beside pytest by `make test`.
+     - the README's two commands in a clean clone with an empty HOME, and .ci/run

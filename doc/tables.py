@@ -33,6 +33,7 @@ SOURCES = {
     "both":   "model; schematic cells, extracted array",
     "rtl":    "RTL (Icarus)",
     "routed": "routed netlist",
+    "macro":  "schematic cells, extracted array, routed logic",
 }
 
 # ----------------------------------------------------------------------------
@@ -67,7 +68,9 @@ ROWS = (
     ("cdac_array", "cdac_weights",        "Bit weight error of the drawn array",         "both sides, against J",                 "array"),
     ("arolla", "power",                   "Analog and reference power",                  "2 MS/s, 16 DC levels",                  "cells"),
     ("arolla", "power_stretch",           "Analog and reference power, stretch",         "2 MS/s, 16 DC levels",                  "cells"),
+    ("arolla", "power_macro",             "Whole-macro power",                           "2 MS/s, 16 DC levels, logic at 28 MHz", "macro"),
     ("arolla", "power_logic",             "Logic power",                                 "28 MHz clock, 2 MS/s",                  "routed"),
+    ("arolla", "power_logic_stretch",     "Logic power, stretch",                        "28 MHz clock, 2 MS/s",                  "routed"),
     ("arolla", "logic_bench",             "Logic self-checking bench, failed checks",    "",                                      "rtl"),
     ("arolla", "logic_reset",             "Unknown outputs after reset",                 "",                                      "rtl"),
     ("arolla", "flow_violations",         "Routing violations",                          "stock OpenROAD flow, sky130hd",         "routed"),

@@ -24,7 +24,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# power only, read by report.tcl
+# power only, read by arolla/logic_power.py
 export TYP_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # ----------------------------------------------------------------------------
@@ -34,12 +34,17 @@ export DIE_AREA  = 0 0 90 90
 export CORE_AREA = 5.52 5.44 84.64 84.32
 export PLACE_DENSITY = 0.55
 
+# The macro's kit buffers sit at every port already.
+export DONT_BUFFER_PORTS = 1
+
 # ----------------------------------------------------------------------------
 # Clock tree
 # ----------------------------------------------------------------------------
-# The stock choice of clkbuf_16 is oversized for 49 registers. clkbuf_8 took
-# the typical logic power from 144 to 122 uW.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+# A tree for clk alone, then none: flow/cts_post.tcl takes its buffers out again
+# and leaves clk on the port's driver. The gated clocks each drive a few registers
+# straight from their gate.
+export CTS_ARGS     = -clk_nets clk -dont_use_dummy_load
+export POST_CTS_TCL = $(FLOW_DIR)cts_post.tcl
 
 # ----------------------------------------------------------------------------
 # Repair

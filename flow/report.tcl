@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# report.tcl  corner timing and typical power of the routed logic
+# report.tcl  corner timing of the routed logic
 # ----------------------------------------------------------------------------
 # Run by the stock flow's 'run' target, so RESULTS_DIR, REPORTS_DIR, SDC_FILE and
-# the corners' Liberty lists come from flow/config.mk.
+# the corners' Liberty lists come from flow/config.mk. The logic's power is measured
+# from a gate-level run's activity by arolla/logic_power.py.
 
 set results $::env(RESULTS_DIR)
 set report  $::env(REPORTS_DIR)/7_corners.rpt
@@ -10,8 +11,8 @@ set report  $::env(REPORTS_DIR)/7_corners.rpt
 # ----------------------------------------------------------------------------
 # Routed design
 # ----------------------------------------------------------------------------
-define_corners slow fast typ
-foreach corner {slow fast typ} {
+define_corners slow fast
+foreach corner {slow fast} {
   foreach lib $::env([string toupper $corner]_LIB_FILES) {
     read_liberty -corner $corner $lib
   }
@@ -56,15 +57,3 @@ report_checks -scenes slow -path_delay max -to [get_ports {samp dp[*] dn[*]}] \
 section "slow comparator clock"
 report_checks -scenes slow -path_delay max -from [get_ports clk] -to [get_ports clkc] \
   -format end -digits 3 >> $report
-
-# ----------------------------------------------------------------------------
-# Power at the typical corner
-# ----------------------------------------------------------------------------
-# Counted over a conversion, the 49 registers make about five transitions a
-# cycle, so every net gets 0.1 a cycle. A comparator output pulses once in each
-# of 11 comparisons out of 14 cycles. rst_n is held high.
-set_power_activity -global -activity 0.1 -duty 0.5
-set_power_activity -input_ports {cmp_p cmp_n} -activity 0.8 -duty 0.4
-set_power_activity -input_ports rst_n -activity 0.0 -duty 1.0
-section "typ power"
-report_power -scene typ -digits 4 >> $report

@@ -13,12 +13,19 @@ work=$(realpath -m "${1:-$root/build/flow}")
 flow=(make -C "$FLOW_HOME" --no-print-directory
       DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
+# sources of the run, hashed rather than dated because copies of the project keep no times
+sources=(rtl/arolla_sar.sv flow/config.mk flow/arolla_sar.sdc flow/report.tcl flow/cts_post.tcl)
+
 # fresh run
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/sources.sha256"
 mkdir -p "$work"
+stamp=$(cd "$root" && sha256sum "${sources[@]}")
 
 # synthesis to final report
 "${flow[@]}"
 
-# corner timing and typical power
+# corner timing
 "${flow[@]}" run RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=7_corners
+
+# finished run
+echo "$stamp" > "$work/sources.sha256"

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from arolla.logic_power import SOURCES, STAMP, LogicPowerError
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
 flow = importlib.util.module_from_spec(SPEC)
@@ -59,10 +61,6 @@ def test_clkc_counts_in_clock_to_output(report):
     late = report.replace("clkc (output)                           2.000    1.291",
                           "clkc (output)                           2.000    4.100")
     assert flow.clock_to_output(flow.sections(late)) == (4.1, "clkc")
-
-
-def test_typical_power_in_microwatts(found):
-    assert flow.total_power_uw(flow.section(found, "typ power")) == pytest.approx(143.64, abs=0.01)
 
 
 def test_worst_paths(found):
@@ -121,16 +119,6 @@ def test_garbled_endpoint_row(report):
         flow.clock_to_output(flow.sections(bad))
 
 
-def test_garbled_power(found):
-    body = flow.section(found, "typ power")
-    with pytest.raises(flow.ReportError):
-        flow.total_power_uw(body.replace("1.4364e-04 100.0%", "1.4364e-04"))
-    with pytest.raises(flow.ReportError):
-        flow.total_power_uw(body.replace("(Watts)", "(mW)"))
-    with pytest.raises(flow.ReportError):
-        flow.total_power_uw(body.replace("1.4364e-04 100.0%", "2.8728e-04 100.0%"))
-
-
 def test_garbled_metric():
     values = json.loads(ROUTE.read_text())
     for bad in ("0", None, True, 1.5):
@@ -149,6 +137,30 @@ def test_garbled_json(tmp_path):
 def test_repeated_section(report):
     with pytest.raises(flow.ReportError):
         flow.sections(report + report)
+
+
+# power left to the gate-level run
+def test_a_power_section_in_the_corner_report_fails(report, found):
+    # the stored report is from the flow that still reported power at default activity
+    with pytest.raises(flow.ReportError, match="typ power"):
+        flow.no_power_claim(found)
+    flow.no_power_claim(flow.sections(report[:report.index("\n=====", report.index("slow comparator clock"))]))
+
+
+# build/flow from other sources
+def test_missing_flow_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "FLOW", tmp_path / "flow")
+    with pytest.raises(LogicPowerError, match="make flow"):
+        flow.main()
+
+
+def test_flow_run_from_other_sources_fails(tmp_path, monkeypatch):
+    stamp = "".join(f"{'0' * 64}  {name}\n" for name in SOURCES)
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / STAMP).write_text(stamp)
+    monkeypatch.setattr(flow, "FLOW", tmp_path / "flow")
+    with pytest.raises(LogicPowerError, match="make flow"):
+        flow.main()
 
 
 def test_flow_and_corner_report_must_agree():

@@ -65,6 +65,30 @@ def test_report_known_codes(tmp_path):
     assert float(lines["logic_boundary_uw"]) == pytest.approx(1.8, rel=1e-3)
 
 
+def test_macro_power_known_answer(tmp_path):
+    # 20.4 uW analog and reference, 1.8 uW boundary buffers, 30 uW logic
+    codes = [ideal_code(v / LSB_V) for v in dc_levels_v()]
+    write_bench_output(tmp_path / "convert.dat", codes)
+    lines = dict(line.split(" = ") for line in
+                 convert_report.report(tmp_path / "convert.dat", VDD, VREF, {"total_uw": 30.0}))
+    assert float(lines["logic_uw"]) == pytest.approx(30.0)
+    assert float(lines["macro_uw"]) == pytest.approx(52.2, rel=1e-3)
+    assert "macro_uw" not in dict(line.split(" = ") for line in
+                                  convert_report.report(tmp_path / "convert.dat", VDD, VREF))
+
+
+@pytest.mark.parametrize("found, logic", [
+    ({"analog_uw": 20.0, "logic_boundary_uw": 4.0}, {}),
+    ({"analog_uw": 20.0}, {"total_uw": 30.0}),
+    ({"logic_boundary_uw": 4.0}, {"total_uw": 30.0}),
+    ({"analog_uw": 20.0, "logic_boundary_uw": 4.0}, {"total_uw": float("nan")}),
+    ({"analog_uw": -20.0, "logic_boundary_uw": 4.0}, {"total_uw": 30.0}),
+])
+def test_macro_power_refuses_a_missing_or_garbled_part(found, logic):
+    with pytest.raises(MeasurementError):
+        convert_report.macro_uw(found, logic)
+
+
 def test_settling_known_answer(tmp_path):
     # 100 LSB step with tau 1 ns: exp(-12) 100 = 6e-4 LSB; with tau 4 ns: exp(-3) 100 = 5 LSB
     levels = dc_levels_v()

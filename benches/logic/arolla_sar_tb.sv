@@ -34,51 +34,10 @@ module arolla_sar_tb;
   // ==========================================================================
   // Ideal converter
   // ==========================================================================
-  // units switched by dp[index] or dn[index]; index 9 is J(1)
-  function automatic int units(input int index);
-    case (index)
-      9:       units = 210;
-      8:       units = 147;
-      7:       units = 76;
-      6:       units = 40;
-      5:       units = 20;
-      4:       units = 8;
-      3:       units = 6;
-      2:       units = 3;
-      default: units = 1;
-    endcase
-  endfunction
-
-  function automatic int ideal_code(input real lsb);
-    real code;
-    code = $ceil(lsb) + 512.0;
-    if (code < 0.0)
-      return 0;
-    if (code > 1023.0)
-      return 1023;
-    return int'(code);
-  endfunction
-
-  // array
-  // The residue follows the logic's own dp and dn, so a wrong bit shows up in the code.
-  real        input_lsb = 0.0;
-  real        residue   = 0.0;
-  logic [9:0] dp_last   = '0;
-  logic [9:0] dn_last   = '0;
+`include "ideal_converter.svh"
 
   always @(negedge samp)
     residue = input_lsb;
-
-  always @(dp or dn) begin
-    for (int index = 0; index < 10; index++) begin
-      if (dp[index] === 1'b1 && dp_last[index] !== 1'b1)
-        residue = residue - units(index);
-      if (dn[index] === 1'b1 && dn_last[index] !== 1'b1)
-        residue = residue + units(index);
-    end
-    dp_last = dp;
-    dn_last = dn;
-  end
 
   // comparator and SR latch
   // The outputs drop to the reset state HOLD after clkc rises, the shortest hold the
@@ -109,6 +68,7 @@ module arolla_sar_tb;
   // ==========================================================================
   int   cycle       = LAST;   // the logic's cycle after the last rising edge
   bit   started     = 1'b0;   // first reset edge seen
+  int   reset_edges = 0;      // rising edges with rst_n low, in a row
   bit   idle        = 1'b1;   // in reset, no conversion started yet
   bit   armed       = 1'b0;   // a sample is being converted
   int   completed   = 0;      // conversions completed since reset
@@ -151,6 +111,7 @@ module arolla_sar_tb;
   always @(posedge clk) begin
     if (rst_n === 1'b0) begin
       started     = 1'b1;
+      reset_edges++;
       idle        = 1'b1;
       armed       = 1'b0;
       cycle       = LAST;
@@ -159,6 +120,7 @@ module arolla_sar_tb;
       valid_due   = 1'b0;
       dout_due    = 0;
     end else if (started) begin
+      reset_edges = 0;
       valid_due = 1'b0;
       if (cycle == LAST) begin
         if (armed) begin
@@ -186,15 +148,16 @@ module arolla_sar_tb;
     end
   end
 
+  // A reset sets every output by its second edge; the first moves the sequencer.
   always @(posedge clk) begin
     #(CYCLE / 4);
-    if (started)
+    if (started && reset_edges != 1)
       check_outputs(1'b0);
   end
 
   always @(negedge clk) begin
     #(CYCLE / 4);
-    if (started)
+    if (started && reset_edges != 1)
       check_outputs(1'b1);
   end
 

@@ -4,8 +4,8 @@
 # arolla-sar
 
 arolla-sar is a trimmed, fully differential 10-bit SAR ADC hard macro in SKY130 (sky130A, 1.8 V devices, and 5 V
-devices in the sampling switch). It converts at 2 MS/s from a 28 MHz clock within 60 uW of analog and reference
-power, and serves the on-die supply-droop and thermal telemetry of a power manager. Ten bits are resolved in eleven
+devices in the sampling switch). It converts at 2 MS/s from a 28 MHz clock within 60 uW for the whole macro
+(analog and reference, the kit buffers at the logic boundary, and the SAR logic), and serves the on-die supply-droop and thermal telemetry of a power manager. Ten bits are resolved in eleven
 comparisons by the generalized non-binary search on a monotonic-switching capacitive DAC of 512 cap_mim_m3_1 units
 per side, with weights J = (210, 147, 76, 40, 20, 8, 6, 3, 1, 1). The redundancy E = (93, 9, 4, 0, 0, 4, 0, 0, 1,
 0) absorbs early decision errors, and dout = clip(sum D(i) W(i), 0, 1023) with W(i) = 2 J(i+1) and W(10) = 1.
@@ -46,7 +46,7 @@ reference source's current.
 | vinp, vinn | input | differential input, 0 to 1.2 V each around 0.6 V; full scale +-1.2 alpha V differential, 1 LSB = 2.34 mV |
 | vref | input | 1.2 V reference through 50 ohm, decoupled inside the macro |
 | clk | input | 28 MHz, 14 cycles a conversion: 3 tracking, 11 comparisons |
-| rst_n | input | synchronous reset, low for at least two cycles |
+| rst_n | input | synchronous reset, low for at least two cycles, changing within 10 ns after clk rises |
 | trim[5:0] | input | static comparator offset trim, offset binary, 32 at the centre; a higher code raises dout |
 | dout[9:0] | output | code 0 to 1023, ideally ceil(x / alpha) + 512 for an input of x nominal LSB |
 | valid | output | high for one cycle at the end of every conversion, low for the first conversion after reset |
@@ -62,6 +62,7 @@ The macro's views and their state are listed in the table below.
 | GDS script | layout/arolla_cdac_array.py | the capacitor array only, DRC clean and LVS matched; the other cells are not drawn |
 | SystemVerilog | rtl/ | SAR logic, run in ngspice through d_cosim, in Icarus by its testbenches, and read by Yosys |
 | flow | flow/ | the logic placed and routed alone by the stock OpenROAD flow on sky130hd, not yet in a macro layout |
+| behavioural view | views/arolla_adc.sv | the whole macro for system simulation: the SAR logic of rtl/ around an ideal array and comparator with trim, real-valued analog pins and supply checks; matched to the model in Icarus by tests/test_behavioural_view.py |
 | model | model/ | conversion model with parameters from block runs at each corner, and the production trim procedure |
 | datasheet | doc/datasheet.rst | characteristics written from the CI run by doc/tables.py, plots by doc/plots.py |
 
@@ -129,17 +130,19 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic and the array's GDS and runs the 16 DC levels of the convert bench at the typical corner, printing the codes |
-| `make test` | runs the unit tests (pytest) and `signoff run` on every configuration in signoff/ |
+| `make sim` | installs the Python packages, builds the logic, the array's GDS and the routed logic, and runs the 16 DC levels of the convert bench at the typical corner, printing the codes and the whole macro's power |
+| `make test` | installs the Python packages, builds the logic and the array's GDS and runs the unit tests (pytest) and the flow side by side, then `signoff run` on every configuration in signoff/ |
+| `make setup` | installs the packages of requirements.txt with pip, once for each change of that file (both commands above depend on it) |
 | `make layout` | writes build/layout/arolla_cdac_array.gds from layout/arolla_cdac_array.py |
 | `make layout_plot` | redraws doc/arolla_cdac_array.png from that GDS |
 | `make logic` | builds the d_cosim library of the SAR logic with Verilator and compiles its testbenches with Icarus |
-| `make flow` | takes the SAR logic through the stock OpenROAD flow into build/flow |
+| `make flow` | takes the SAR logic through the stock OpenROAD flow into build/flow, again only when its sources changed; the flow bench and the convert bench read its routed netlist |
+| `make cell_energy` | compares the switching energy of a few kit cells from Liberty, from the cell's schematic SPICE and from its extracted layout, outside CI, into build/cell_energy |
 | `make results LABEL="..."` | writes the results table of this README and doc/characteristics.rst from the `signoff run` folders in $(RUNS) (default build/signoff), naming the run as LABEL |
 | `make plots` | redraws doc/transfer_error.png and doc/model_spectrum.png from the same run |
 | `make crossings` | runs the comparator, dac and tracking benches once at the six crossings of signoff/crossings/arolla_crossings.toml, outside CI, and writes build/crossings/table.rst |
 
-.ci/run installs the packages that it uses, runs `make test`, prints signoff/pending and its wall time.
+.ci/run installs the system packages that it uses, runs `make test`, prints signoff/pending and its wall time.
 
 ## 4 Layout of the repository
 
@@ -153,6 +156,7 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | arolla/ | measurements that the benches print and the model's block runs (Python) |
 | model/ | conversion model, tone analysis and production trim procedure (Python) |
 | design/ | sizing tables, their generators, and the array netlist generator |
+| views/ | behavioural view of the whole macro and its Icarus testbench (SystemVerilog) |
 | signoff/ | configurations (the macro, the drawn array, and the crossings outside CI), the copy of the locked limits, and the pending list |
 | tests/ | unit tests and planted faults |
 | doc/ | datasheet, design review, design notes, the generated characteristics table and plots, and their scripts (tables.py, plots.py) |
