@@ -108,11 +108,16 @@ its 30 minutes, and the offset and dc_levels benches are where time must be foun
 
 Before the run that followed the logic's restructuring, the CI time was projected from single runs. The flow no
 longer runs inside the flow bench, which now reads build/flow and its gate-level run in about 2 s; `make flow`
-takes 100 to 140 s of wall time on two threads, and `make test` runs it beside the logic's build, the array's
-GDS and pytest (about 15 s), so the sign-off starts about 60 s later than before, while the macro's spec group
-loses the flow bench's 120 s from its pool. The convert bench's post script adds a gate-level run of about 2 s
-at tt, and the new unit tests (logic power, cell energy, behavioural view) about 8 s. The projection is 1,626 s
-plus about 60 s, some 1,690 s, or 94% of the 30 minutes.
+takes 100 to 140 s of wall time on two threads alone and 150 s when `make test` runs it beside the logic's
+build, the array's GDS and pytest (about 15 s), so the sign-off starts about 80 s later than before, while the
+macro's spec group loses the flow bench's 120 s from its pool. The convert bench's post script adds a gate-level
+run of about 2 s at tt, and the new unit tests (logic power, cell energy, behavioural view) about 8 s. The
+projection is 1,626 s plus about 80 s, some 1,710 s, or 95% of the 30 minutes.
+
+The first clean-clone run of that change stopped after 16 s: `make test` ran the flow under -j 4, and
+flow/run.sh's own make of the stock flow took the -j from MAKEFLAGS and ran the stock Makefile's steps in
+parallel, which it does not support (no rule for 2_1_floorplan.sdc). flow/run.sh now clears MAKEFLAGS, and the
+same four targets then built in 150 s.
 
 2 Bottom-plate drivers
 ======================
@@ -738,7 +743,7 @@ routed SPEF). On that logic it read 132.8 uW: clock tree 44.6, registers 60.7, t
 reading were met and mended on the way.
 
 - report_power gives each instance the switching power of the net that it drives, so a net driven by an input
-  port counts nowhere. The clk net, 53 fF on the restructured logic, is worth C V2 f = 4.8 uW. The script adds
+  port counts nowhere. The clk net, 63 fF on the final logic, is worth C V2 f = 5.7 uW. The script adds
   the port nets from their routed and pin capacitance and the dump's toggle rate, clk's to the clock tree and
   the others to the rest.
 - OpenSTA gives every clock pin the clock's rate whatever the dump says, which over-counts a gated register.

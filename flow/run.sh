@@ -10,6 +10,10 @@ work=$(realpath -m "${1:-$root/build/flow}")
 : "${FLOW_HOME:?FLOW_HOME must point at the flow folder of OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?PDK_ROOT must hold sky130A}"
 
+# The stock flow's Makefile is not safe in parallel, so a caller's -j (make test
+# runs the flow beside other targets) must not reach it.
+unset MAKEFLAGS MFLAGS
+
 flow=(make -C "$FLOW_HOME" --no-print-directory
       DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
