@@ -216,15 +216,15 @@ Part                                               Power (uW)
 =================================================  ===========
 Analog and reference (vdda and vref)               22.3
 Kit buffers at the logic boundary (vddd)           3.90
-SAR logic (vddd): clock gates, clk net             9.19
+SAR logic (vddd): clock network, clk net included  9.19
 SAR logic (vddd): registers                        8.61
 SAR logic (vddd): decoding, decision, adder        12.88
-Whole macro                                        56.9
+Whole macro                                        56.88
 =================================================  ===========
 
-Figures from `signoff sim signoff/arolla.toml convert --corner tt` and `signoff sim signoff/arolla.toml flow
---corner tt` on the sources of the commit that added this table (schematic cells, extracted array, routed
-logic); the README's results table gives the same rows from the clean-clone CI run. The logic clocks only what
+Figures from the clean-clone CI run at commit 54c7833, the convert bench at tt (schematic cells, extracted
+array) and the flow bench (routed logic); `make sim` on a clean clone at commit 7c1c01d, with an empty HOME
+and a Python environment that it set up itself, printed the same figures. The logic clocks only what
 changes: a Johnson counter whose registers are clocked on their own two edges of a conversion, one clock gate a
 bit register pair, and no clock tree, which took it from 132.8 uW to 30.68 uW (design notes, 9.7). It misses
 its stretch of 30 uW. The analog and reference power rose from 16.5 uW with the 5 V sampling switch, whose boost

@@ -119,6 +119,10 @@ flow/run.sh's own make of the stock flow took the -j from MAKEFLAGS and ran the 
 parallel, which it does not support (no rule for 2_1_floorplan.sdc). flow/run.sh now clears MAKEFLAGS, and the
 same four targets then built in 150 s.
 
+On a clean clone at commit 54c7833 .ci/run printed a wall time of 1,567 s, below the projection and below the
+1,626 s before, and its processes took about 151 core-minutes (user and system time). The macro's spec group took
+1,080 s against 1,249 s, with the flow out of its pool, and its faults check 324 s.
+
 2 Bottom-plate drivers
 ======================
 

@@ -69,7 +69,7 @@ The macro's views and their state are listed in the table below.
 ## 2 Results
 
 <!-- results table: written by doc/tables.py -->
-The table below gives the worst figure of each row in the clean-clone CI run at commit 8072b17, in which
+The table below gives the worst figure of each row in the clean-clone CI run at commit 54c7833, in which
 `signoff run` judged signoff/arolla.toml (SIGNOFF PASS) and signoff/cdac_array.toml (SIGNOFF PASS). The capacitor
 array is its extracted layout (capacitance only) in every transistor bench, and every other cell is its schematic
 with estimated wire loads. The model, logic and flow rows come from their own benches. Conditions, the spread over
@@ -106,19 +106,24 @@ the corners and the reasons for open rows are in the datasheet's electrical char
 | Drawn array, DRC (KLayout, Magic) and LVS (netgen) | zero errors, match | DRC clean, LVS match, 9,975 um2 |  | met |
 | Analog and reference power | at most 60 | 22.3 uW | tt | met |
 | Analog and reference power, stretch | at most 40 (stretch) | 22.3 uW | tt | met (stretch) |
-| Logic power | no limit (stretch) | 122.4 uW | tt | measured (stretch) |
+| Whole-macro power | at most 60 | 56.88 uW | tt | met |
+| Logic power | no limit (stretch) | 30.68 uW | tt | measured (stretch) |
+| Logic power, stretch | at most 30 (stretch) | 30.68 uW | tt | missed (stretch) |
 | Logic self-checking bench, failed checks | at most 0 | 0 | tt | met |
 | Unknown outputs after reset | at most 0 | 0 | tt | met |
 | Routing violations | at most 0 | 0 | tt | met |
-| Setup slack | at least 0 | 0.77 ns | tt | met |
-| Hold slack | at least 0 | 0.268 ns | tt | met |
+| Setup slack | at least 0 | 1.214 ns | tt | met |
+| Hold slack | at least 0 | 0.263 ns | tt | met |
 <!-- end of results table -->
 
 In the same run the convert bench printed the codes 34, 98, 162, 226, 289, 353, 417, 481, 545, 609, 672, 736, 800,
-863, 927 and 991 for the 16 levels at tt, and the faults check caught all five planted faults (the swapped driver
-bits, the driver's bit 5 on bit 6's gate line, the sampling switch's boost enabled without its delay, the logic's
-weight W(9) and the array's shorted strap). .ci/run printed a wall time of 1,626 s on 8 cores. No row is open.
-signoff/pending lists the whole-macro and standby power rows, which are not built yet.
+863, 927 and 991 for the 16 levels at tt, the same as before the logic was restructured, and a whole-macro power of
+56.88 uW: 22.3 uW analog and reference, 3.90 uW in the kit buffers at the logic boundary and 30.68 uW in the routed
+logic from its gate-level run. The faults check caught all five planted faults (the swapped driver bits, the
+driver's bit 5 on bit 6's gate line, the sampling switch's boost enabled without its delay, the logic's weight W(9)
+and the array's shorted strap). .ci/run printed a wall time of 1,567 s on 8 cores, and its processes took about
+151 core-minutes. No gating row is open. signoff/pending lists the logic's stretch row (30.68 against 30 uW),
+which gates nothing, and the standby power row, which is not built yet.
 
 ## 3 Commands
 
