@@ -124,7 +124,7 @@ module arolla_sar (
   // The decision toggles with nearly every comparison. It reaches the bit registers
   // in four groups (bits 9 to 7, 6 and 5, 4 to 2, 1 and 0), each passed only during
   // its own comparisons, so that a toggle loads a few data pins and not twenty.
-  // The routed logic drew 0.8 uW less so (design notes, logic power).
+  // The routed logic drew 0.8 uW less so (design notes, the logic restructured for power).
   localparam int GROUPS = 4;
 
   logic [GROUPS-1:0] group_enable;
